@@ -1,0 +1,92 @@
+# =============================================================================
+# Makefile  Build, operating points and tests of the MUDEX channel
+# =============================================================================
+
+PDK_ROOT   ?= /opt/pdk
+PYTHON     ?= python3
+SIGNOFF    ?= signoff
+
+KIT_HD     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY    := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE  := $(KIT_HD)/spice/sky130_fd_sc_hd.spice
+KIT_VLOG   := $(KIT_HD)/verilog
+
+BUILD      := build
+SEQ        := $(BUILD)/seq
+LIMITS     := signoff/mudex.limits.toml
+CORNERS    := tt ss_hot ss_cold ff_hot ff_cold
+OP_BLOCKS  := csa pz shaper bias
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+
+# Files each operating-point deck needs, ahead of its own body
+OP_CELLS_csa    := cells/csa.sp cells/reset.sp
+OP_CELLS_pz     := cells/pz.sp
+OP_CELLS_shaper := cells/shaper.sp cells/buffer.sp
+OP_CELLS_bias   := cells/bias.sp
+
+export TMPDIR ?= /tmp
+
+.PHONY: all rtl synth op function unit test clean
+
+all: rtl synth
+
+# -----------------------------------------------------------------------------
+# Sequencer
+# -----------------------------------------------------------------------------
+
+rtl: $(SEQ)/seq_cosim.vvp
+
+$(SEQ)/seq_cosim.vvp: rtl/seq.sv benches/cosim/seq_cosim.sv | $(SEQ)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -I$(KIT_VLOG) -s seq_cosim -o $@ \
+	    $(KIT_VLOG)/primitives.v $(KIT_VLOG)/sky130_fd_sc_hd.v $^
+
+synth: $(SEQ)/seq.sp
+
+$(SEQ)/seq.json: rtl/seq.sv flow/synth.tcl | $(SEQ)
+	LIBERTY=$(LIBERTY) OUTPUT=$(SEQ) yosys -q -l $(SEQ)/synth.log -c flow/synth.tcl
+
+$(SEQ)/seq.sp: $(SEQ)/seq.json scripts/spice_netlist.py
+	$(PYTHON) scripts/spice_netlist.py $< seq $(KIT_SPICE) $@
+
+$(SEQ):
+	mkdir -p $@
+
+# -----------------------------------------------------------------------------
+# Operating points of every block at every corner
+# -----------------------------------------------------------------------------
+
+op: doc/op_points.txt
+
+doc/op_points.txt: $(foreach c,$(CORNERS),$(foreach b,$(OP_BLOCKS),$(BUILD)/op/$(c)/$(b).log))
+	$(PYTHON) scripts/op_table.py $(BUILD)/op "$(CORNERS)" "$(OP_BLOCKS)" > $@
+
+define op_rule
+$(BUILD)/op/$(1)/$(2).log: benches/op/$(2).sp $(OP_CELLS_$(2)) $(LIMITS) scripts/corner_header.py
+	mkdir -p $$(@D)
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > $$(@D)/.spiceinit
+	{ head -n 1 benches/op/$(2).sp; \
+	  $(PYTHON) scripts/corner_header.py $(LIMITS) $(1); \
+	  cat $(OP_CELLS_$(2)); tail -n +2 benches/op/$(2).sp; } > $$(@D)/$(2).sp
+	cd $$(@D) && ngspice -b $(2).sp > $(2).log 2>&1
+endef
+$(foreach c,$(CORNERS),$(foreach b,$(OP_BLOCKS),$(eval $(call op_rule,$(c),$(b)))))
+
+# -----------------------------------------------------------------------------
+# Main job and tests
+# -----------------------------------------------------------------------------
+
+function: all
+	$(SIGNOFF) sim signoff/mudex.toml function --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: all unit
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,429 @@
+#!/usr/bin/env python3
+# =============================================================================
+# measure.py  Pulse, gain and linearity figures from bench waveforms
+# =============================================================================
+"""Figures that the benches print from the waveforms that their decks write.
+
+Each bench deck writes `wave.txt` with ngspice's wrdata into its run folder
+($SIGNOFF_DIR). Every figure is printed as "name = number". Any missing,
+short or garbled input raises MeasureError and exits non-zero, so that the
+run fails instead of printing a figure.
+"""
+
+import math
+import os
+import sys
+
+# Charge stimulus. The pixel benches drive a transconductor of 1 uS from the
+# stimulus node, so its voltage reads as the current leaving the input. The
+# test-capacitor benches write the test source and the voltage across its
+# 50 ohm resistor. A step of the source falls by STEP_VOLTS or more, and its
+# charge is counted over STEP_WINDOW.
+PIXEL_SIEMENS = 1e-6
+TEST_SIEMENS = 1 / 50
+STEP_VOLTS = 1e-3
+FLAT_VOLTS = 1e-9
+STEP_WINDOW = 100e-9
+# A charge pulse starts where its current first exceeds this share of its peak.
+PULSE_EDGE_SHARE = 0.02
+# Baseline: mean output over this window before a pulse starts.
+BASELINE_WINDOW = 0.5e-6
+# Peaking time runs from this share of the amplitude to the peak.
+PEAKING_SHARE = 0.05
+# A peak is sought within this time after its charge pulse starts.
+PULSE_WINDOW = 8e-6
+
+# Leak bench: the feedback capacitor, the high leakage, and the window over
+# which the slope of out1 - in is taken before the second charge.
+FEEDBACK_FARAD = 300e-15
+LEAK_HIGH_AMPERE = 2e-9
+SLOPE_WINDOW = 2e-6
+
+ELECTRON_FC = 1.602176634e-4
+# Sources listed by the noise bench, largest first
+NOISE_SOURCES = 8
+
+
+class MeasureError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Reading
+# -----------------------------------------------------------------------------
+
+def read_wrdata(path, columns):
+    """Time and `columns` value vectors from an ngspice wrdata file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    time, values = [], [[] for _ in range(columns)]
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * columns:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * columns}")
+            try:
+                numbers = [float(field) for field in fields]
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+            if any(not math.isfinite(value) for value in numbers):
+                raise MeasureError(f"{path}:{number}: not a finite number")
+            if time and numbers[0] < time[-1]:
+                raise MeasureError(f"{path}:{number}: time runs backwards")
+            time.append(numbers[0])
+            for index in range(columns):
+                values[index].append(numbers[2 * index + 1])
+    if len(time) < 10:
+        raise MeasureError(f"{path}: only {len(time)} points")
+    return time, values
+
+
+# -----------------------------------------------------------------------------
+# Waveform helpers
+# -----------------------------------------------------------------------------
+
+def value_at(time, values, when):
+    """Linear interpolation of a waveform at one instant."""
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"instant {when:.4g} s lies outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    if span <= 0:
+        return values[low]
+    share = (when - time[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def mean_over(time, values, start, stop):
+    """Time average of a waveform between two instants (trapezoids)."""
+    if stop <= start:
+        raise MeasureError("empty averaging window")
+    points = [start] + [t for t in time if start < t < stop] + [stop]
+    samples = [value_at(time, values, t) for t in points]
+    area = sum((points[i + 1] - points[i]) * (samples[i] + samples[i + 1]) / 2
+               for i in range(len(points) - 1))
+    return area / (stop - start)
+
+
+def pulses(time, stimulus, siemens):
+    """(start, stop, charge in fC) of each charge pulse in the stimulus."""
+    peak = max(abs(value) for value in stimulus)
+    if peak <= 0:
+        raise MeasureError("the stimulus holds no charge pulse")
+    threshold = PULSE_EDGE_SHARE * peak
+    found, start = [], None
+    for index, value in enumerate(stimulus):
+        if start is None and abs(value) > threshold:
+            start = index
+        elif start is not None and abs(value) <= threshold:
+            found.append((start, index))
+            start = None
+    if start is not None:
+        raise MeasureError("the last charge pulse runs past the end of the run")
+    result = []
+    for first, last in found:
+        first = max(first - 1, 0)
+        charge = sum((time[i + 1] - time[i]) * (stimulus[i] + stimulus[i + 1]) / 2
+                     for i in range(first, last))
+        result.append((time[first], time[last], charge * siemens * 1e15))
+    return result
+
+
+def test_steps(time, source, drop):
+    """(start, stop, charge in fC) of each falling step of the test source.
+
+    A falling step draws charge out of the input through Ct, as the electrons
+    collected do. The charge is the current from Ct into the 50 ohm source
+    resistor (`drop` is v(test) - v(test_source)), integrated over STEP_WINDOW
+    from the start of the step. Currents through Ct at any other time (the
+    input node settling during a wake) are not counted.
+    """
+    found, falling, start = [], False, None
+    for index in range(len(source) - 1):
+        fall = source[index] - source[index + 1]
+        if not falling and fall > FLAT_VOLTS:
+            falling, start, level = True, time[index], source[index]
+        elif falling and fall <= FLAT_VOLTS:
+            falling = False
+            if level - source[index] >= STEP_VOLTS:
+                found.append(start)
+    if falling:
+        raise MeasureError("the test source is still falling at the end of the run")
+    result = []
+    for start in found:
+        stop = start + STEP_WINDOW
+        if stop > time[-1]:
+            raise MeasureError(f"the test step at {start:.4g} s is too close to the end")
+        charge = mean_over(time, drop, start, stop) * STEP_WINDOW * TEST_SIEMENS
+        result.append((start, stop, charge * 1e15))
+    return result
+
+
+def shaped_pulse(time, output, start, stop):
+    """Baseline, amplitude and peaking time of the falling pulse after `start`.
+
+    The pulse falls from the baseline. Its peak is the lowest output between
+    `start` and the earlier of `stop` and PULSE_WINDOW later, and the peaking
+    time runs from the first crossing of PEAKING_SHARE of the amplitude to
+    that peak.
+    """
+    stop = min(stop, start + PULSE_WINDOW)
+    baseline = mean_over(time, output, start - BASELINE_WINDOW, start)
+    window = [i for i, t in enumerate(time) if start <= t <= stop]
+    if len(window) < 3:
+        raise MeasureError(f"too few points between {start:.4g} and {stop:.4g} s")
+    lowest = min(window, key=lambda i: output[i])
+    amplitude = baseline - output[lowest]
+    if amplitude <= 0:
+        raise MeasureError(f"no falling pulse after {start:.4g} s")
+    level = baseline - PEAKING_SHARE * amplitude
+    crossing = None
+    for i in window:
+        if i >= lowest:
+            break
+        if output[i] > level >= output[i + 1]:
+            share = (output[i] - level) / (output[i] - output[i + 1])
+            crossing = time[i] + share * (time[i + 1] - time[i])
+            break
+    if crossing is None:
+        raise MeasureError(f"the pulse after {start:.4g} s never crosses {PEAKING_SHARE:.0%}")
+    return baseline, amplitude, time[lowest] - crossing
+
+
+def line_fit(charges, amplitudes):
+    """Least-squares slope and intercept."""
+    count = len(charges)
+    if count < 2 or count != len(amplitudes):
+        raise MeasureError("a line fit needs two or more paired points")
+    mean_charge = sum(charges) / count
+    mean_amplitude = sum(amplitudes) / count
+    spread = sum((q - mean_charge) ** 2 for q in charges)
+    if spread == 0:
+        raise MeasureError("a line fit needs two different charges")
+    slope = sum((q - mean_charge) * (a - mean_amplitude)
+                for q, a in zip(charges, amplitudes)) / spread
+    return slope, mean_amplitude - slope * mean_charge
+
+
+def nonlinearity_pct(charges, amplitudes):
+    """Largest deviation from the best-fit line, in % of the full-scale fit."""
+    slope, intercept = line_fit(charges, amplitudes)
+    full_scale = slope * max(charges) + intercept
+    if full_scale <= 0:
+        raise MeasureError("the fit has no positive full scale")
+    worst = max(abs(a - (slope * q + intercept)) for q, a in zip(charges, amplitudes))
+    return 100 * worst / full_scale
+
+
+# -----------------------------------------------------------------------------
+# Benches
+# -----------------------------------------------------------------------------
+
+def hit(folder):
+    """Gain, peaking time and INL of a train of charge pulses."""
+    time, (output, stimulus) = read_wrdata(os.path.join(folder, "wave.txt"), 2)
+    found = pulses(time, stimulus, PIXEL_SIEMENS)
+    if len(found) < 3:
+        raise MeasureError(f"{len(found)} charge pulses, expected at least 3")
+    figures = []
+    charges, amplitudes = [], []
+    for index, (start, _, charge) in enumerate(found):
+        stop = found[index + 1][0] if index + 1 < len(found) else time[-1]
+        _, amplitude, peaking = shaped_pulse(time, output, start, stop)
+        charges.append(charge)
+        amplitudes.append(amplitude * 1e3)
+        figures.append(("tpeak_us", peaking * 1e6))
+    slope, _ = line_fit(charges, amplitudes)
+    figures.append(("gain_mv_fc", slope))
+    figures.append(("inl_pct", nonlinearity_pct(charges, amplitudes)))
+    return figures
+
+
+def leak(folder):
+    """Gain change and baseline shift between the two leakage levels.
+
+    The deck injects the same charge once at each level. The figures are
+    magnitudes because the baseline falls as the leakage rises. The share of
+    the high leakage that the reset device carries when the second charge
+    arrives is the rest of what the feedback capacitor still carries while
+    out1 climbs.
+    """
+    time, (output, stimulus, feedback) = read_wrdata(os.path.join(folder, "wave.txt"), 3)
+    found = pulses(time, stimulus, PIXEL_SIEMENS)
+    if len(found) != 2:
+        raise MeasureError(f"{len(found)} charge pulses, expected 2")
+    (first, _, charge_low), (second, _, charge_high) = found
+    base_low, amp_low, _ = shaped_pulse(time, output, first, second)
+    base_high, amp_high, _ = shaped_pulse(time, output, second, time[-1])
+    gain_low = amp_low / charge_low
+    gain_high = amp_high / charge_high
+    slope = (value_at(time, feedback, second) - value_at(time, feedback, second - SLOPE_WINDOW)) / SLOPE_WINDOW
+    share = 100 * (1 - FEEDBACK_FARAD * slope / LEAK_HIGH_AMPERE)
+    return [("gain_change_pct", abs(100 * (gain_high / gain_low - 1))),
+            ("baseline_shift_mv", abs(1e3 * (base_high - base_low))),
+            ("reset_share_pct", share)]
+
+
+def rising_edge(time, signal):
+    """First instant at which a logic signal passes half its highest level."""
+    level = max(signal) / 2
+    if level <= 0:
+        raise MeasureError("a logic signal never rises")
+    for index in range(1, len(signal)):
+        if signal[index - 1] < level <= signal[index]:
+            share = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    raise MeasureError("a logic signal never rises")
+
+
+def function(folder):
+    """Peak of the one test charge after the wake, and when ready rose."""
+    time, (output, source, drop, ready) = read_wrdata(os.path.join(folder, "wave.txt"), 4)
+    found = test_steps(time, source, drop)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} test charges, expected 1")
+    start, _, charge = found[0]
+    _, amplitude, peaking = shaped_pulse(time, output, start, time[-1])
+    return [("peak_mv", amplitude * 1e3), ("charge_fc", charge),
+            ("tpeak_us", peaking * 1e6), ("ready_us", rising_edge(time, ready) * 1e6)]
+
+
+def settling(time, output, found, limit_mv, limit_pct):
+    """Start of the first test charge from which every later one is settled.
+
+    The last two charges give the final baseline and gain. A charge is settled
+    when its baseline lies within limit_mv of the final one and its gain
+    within limit_pct. A charge that makes no falling pulse is unsettled.
+    """
+    if len(found) < 5:
+        raise MeasureError(f"{len(found)} test charges, expected at least 5")
+    results = []
+    for index, (start, _, charge) in enumerate(found):
+        stop = found[index + 1][0] if index + 1 < len(found) else time[-1]
+        try:
+            baseline, amplitude, _ = shaped_pulse(time, output, start, stop)
+            results.append((start, baseline, amplitude / charge))
+        except MeasureError:
+            if index >= len(found) - 3:
+                raise
+            results.append((start, None, None))
+    final_baseline = (results[-1][1] + results[-2][1]) / 2
+    final_gain = (results[-1][2] + results[-2][2]) / 2
+    settled = None
+    for start, baseline, gain in reversed(results[:-2]):
+        if (baseline is None or abs(baseline - final_baseline) > limit_mv * 1e-3
+                or abs(gain / final_gain - 1) > limit_pct / 100):
+            break
+        settled = start
+    if settled is None:
+        raise MeasureError("the channel is not settled three charges before the end")
+    return settled
+
+
+def wake(folder):
+    """Enable to a settled channel, and how that compares with ready."""
+    time, (output, source, drop, ready, enable) = read_wrdata(os.path.join(folder, "wave.txt"), 5)
+    found = test_steps(time, source, drop)
+    settled = settling(time, output, found, limit_mv=10, limit_pct=2)
+    enabled = rising_edge(time, enable)
+    raised = rising_edge(time, ready)
+    return [("wake_us", (max(settled, raised) - enabled) * 1e6),
+            ("settle_us", (settled - enabled) * 1e6),
+            ("ready_us", (raised - enabled) * 1e6),
+            ("ready_early_us", max(0.0, settled - raised) * 1e6)]
+
+
+def noise_totals(path):
+    """Integrated output noise in V rms, whole and by device, from run.log.
+
+    ngspice prints each device's total and then its parts, whose names extend
+    the total's name by a dot or an underscore. Only the totals are kept.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"no simulator log {path}")
+    total, named = None, {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split("=")
+            if len(fields) != 2 or not fields[0].strip().startswith("onoise_total"):
+                continue
+            name = fields[0].strip()
+            try:
+                value = float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable noise line {line.strip()}") from None
+            if not math.isfinite(value) or value < 0:
+                raise MeasureError(f"{path}: noise of {name} is {value}")
+            if name == "onoise_total":
+                total = value
+            else:
+                named[name[len("onoise_total_"):]] = value
+    if total is None or total <= 0:
+        raise MeasureError(f"{path}: no integrated output noise")
+    devices = {name: value for name, value in named.items()
+               if not any(name.startswith(other + "." ) or name.startswith(other + "_")
+                          for other in named if other != name)}
+    return total, devices
+
+
+def noise_groups(devices):
+    """Noise by instance, with the simulator's type prefix and the kit's inner names cut."""
+    groups = {}
+    for name, value in devices.items():
+        path = name.split(".")
+        if len(path[0]) == 1:
+            path = path[1:]
+        for index, part in enumerate(path):
+            if index and part.startswith(("msky130", "rbody", "rhead", "x0")):
+                path = path[:index]
+                break
+        key = ".".join(path)
+        groups[key] = groups.get(key, 0.0) + value ** 2
+    return {key: math.sqrt(value) for key, value in groups.items()}
+
+
+def noise(folder):
+    """ENC from the integrated output noise and the peak of 1 fC."""
+    total, devices = noise_totals(os.path.join(folder, "run.log"))
+    time, (output, stimulus) = read_wrdata(os.path.join(folder, "wave.txt"), 2)
+    found = pulses(time, stimulus, PIXEL_SIEMENS)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} charge pulses, expected 1")
+    start, _, charge = found[0]
+    _, amplitude, _ = shaped_pulse(time, output, start, time[-1])
+    volts_per_electron = amplitude / charge * ELECTRON_FC
+    figures = [("enc_e", total / volts_per_electron)]
+    groups = noise_groups(devices)
+    for key in sorted(groups, key=groups.get, reverse=True)[:NOISE_SOURCES]:
+        print(f"noise source {key}: {groups[key] / volts_per_electron:.1f} e")
+    return figures
+
+
+BENCHES = {"function": function, "hit": hit, "leak": leak, "noise": noise, "wake": wake}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

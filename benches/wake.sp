@@ -1,0 +1,40 @@
+* wake: wake from sleep at 2 nA with test charges through the wake
+* =============================================================================
+* wake.sp  Enable to a settled baseline and gain
+* =============================================================================
+
+.include benches/fixtures.sp
+.include benches/cosim/sequencer.sp
+.include cells/channel.sp
+
+Vdd        vdd 0 {vdd}
+Xpixel     in 0 pixel ileak=2n
+Xstimulus  clk rst_n en 0 wake_stimulus twake=1u
+Xsequencer clk rst_n en hold_i bias_en_i code0_i code1_i code2_i ready vdd 0 sequencer
+Xchannel   in test out hold_i bias_en_i code0_i code1_i code2_i vdd 0 channel
+Cload      out 0 2p
+
+* -----------------------------------------------------------------------------
+* Test charges
+* -----------------------------------------------------------------------------
+
+* A falling staircase of 13.33 mV steps every 10 us from 6 us, each drawing
+* 4 fC out of the input through Ct with a 5 ns edge behind 50 ohm. The last
+* two give the final values.
+Vtest test_source 0 pwl(0 0
++   6u    0       6.005u  -13.333m   16u  -13.333m  16.005u -26.667m
++   26u   -26.667m 26.005u -40m       36u  -40m      36.005u -53.333m
++   46u   -53.333m 46.005u -66.667m   56u  -66.667m  56.005u -80m
++   66u   -80m     66.005u -93.333m   76u  -93.333m  76.005u -106.667m
++   86u   -106.667m 86.005u -120m     96u  -120m     96.005u -133.333m
++   106u  -133.333m 106.005u -146.667m 116u -146.667m 116.005u -160m )
+Rtest test_source test 50
+
+.control
+save out test_source test ready en
+tran 5n 126u
+let test_drop = v(test) - v(test_source)
+wrdata wave.txt v(out) v(test_source) test_drop v(ready) v(en)
+.endc
+
+.end

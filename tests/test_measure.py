@@ -1,0 +1,326 @@
+# =============================================================================
+# test_measure.py  Known-answer tests of the bench measurements
+# =============================================================================
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import measure  # noqa: E402
+
+STEP = 10e-9
+PULSE_WIDTH = 100e-9
+
+
+# -----------------------------------------------------------------------------
+# Synthetic waveforms
+# -----------------------------------------------------------------------------
+
+def stimulus_volts(charge_fc, siemens=measure.PIXEL_SIEMENS):
+    """Stimulus level that carries `charge_fc` in one PULSE_WIDTH rectangle."""
+    return charge_fc * 1e-15 / PULSE_WIDTH / siemens
+
+
+def triangle(t, start, peaking, amplitude):
+    """A falling triangle: linear to -amplitude at start + peaking, back in 2 peaking."""
+    if t <= start or t >= start + 3 * peaking:
+        return 0.0
+    if t <= start + peaking:
+        return -amplitude * (t - start) / peaking
+    return -amplitude * (start + 3 * peaking - t) / (2 * peaking)
+
+
+def write_train(folder, events, length, baseline=0.8, extra=(), siemens=measure.PIXEL_SIEMENS):
+    """wave.txt with output and stimulus for (start, charge, amplitude, peaking, base shift)."""
+    lines = []
+    count = int(round(length / STEP))
+    for index in range(count + 1):
+        t = index * STEP
+        output = baseline
+        stimulus = 0.0
+        for start, charge, amplitude, peaking, shift in events:
+            if t >= start - 1e-6:
+                output += shift
+            output += triangle(t, start, peaking, amplitude)
+            first = round(start / STEP)
+            if first <= index < first + round(PULSE_WIDTH / STEP):
+                stimulus = stimulus_volts(charge, siemens)
+        columns = [output, stimulus] + [signal(t) for signal in extra]
+        lines.append(" ".join(f"{t:.9e} {value:.9e}" for value in columns))
+    path = os.path.join(folder, "wave.txt")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def figures(pairs):
+    result = {}
+    for name, value in pairs:
+        result.setdefault(name, []).append(value)
+    return result
+
+
+# -----------------------------------------------------------------------------
+# Hit
+# -----------------------------------------------------------------------------
+
+CHARGES = [0.5, 2.0, 4.0, 8.0]
+
+
+def hit_events(gain_mv_fc, deviation_index=None, deviation_mv=0.0, charges=CHARGES):
+    events = []
+    for index, charge in enumerate(charges):
+        amplitude = gain_mv_fc * charge * 1e-3
+        if index == deviation_index:
+            amplitude += deviation_mv * 1e-3
+        events.append((2e-6 + index * 10e-6, charge, amplitude, 2e-6, 0.0))
+    return events
+
+
+def test_hit_linear_train_gives_gain_peaking_and_zero_inl(tmp_path):
+    write_train(tmp_path, hit_events(20.0), 42e-6)
+    result = figures(measure.hit(tmp_path))
+    assert result["gain_mv_fc"][0] == pytest.approx(20.0, rel=1e-3)
+    assert result["inl_pct"][0] < 0.05
+    assert len(result["tpeak_us"]) == len(CHARGES)
+    for peaking in result["tpeak_us"]:
+        assert peaking == pytest.approx(0.95 * 2.0, rel=0.01)
+
+
+def test_hit_gain_scales_with_amplitude(tmp_path):
+    write_train(tmp_path, hit_events(10.0), 42e-6)
+    assert figures(measure.hit(tmp_path))["gain_mv_fc"][0] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_hit_inl_takes_the_worst_point_in_either_order(tmp_path):
+    # Five evenly spaced charges with a 2 mV error on the second or on the
+    # fourth point. The residual there is 0.7 of the error, and the full-scale
+    # fit moves by 0 or by 0.4 of it.
+    for index, full_scale in ((1, 100.0), (3, 100.8)):
+        write_train(tmp_path, hit_events(20.0, index, 2.0, [1.0, 2.0, 3.0, 4.0, 5.0]), 52e-6)
+        inl = figures(measure.hit(tmp_path))["inl_pct"][0]
+        assert inl == pytest.approx(100 * 0.7 * 2.0 / full_scale, rel=0.01)
+
+
+def test_hit_rising_pulse_fails(tmp_path):
+    events = [(start, charge, -amplitude, peaking, shift)
+              for start, charge, amplitude, peaking, shift in hit_events(20.0)]
+    write_train(tmp_path, events, 42e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.hit(tmp_path)
+
+
+def test_hit_measures_the_charge_from_the_stimulus(tmp_path):
+    write_train(tmp_path, hit_events(20.0), 42e-6)
+    time, (_, stimulus) = measure.read_wrdata(os.path.join(tmp_path, "wave.txt"), 2)
+    charges = [charge for _, _, charge in measure.pulses(time, stimulus, measure.PIXEL_SIEMENS)]
+    assert charges == pytest.approx(CHARGES, rel=0.02)
+
+
+# -----------------------------------------------------------------------------
+# Leak
+# -----------------------------------------------------------------------------
+
+def settled_feedback(t):
+    return 0.14
+
+
+def test_leak_reports_magnitudes_in_both_directions(tmp_path):
+    for shift in (-0.150, 0.150):
+        events = [(2e-6, 4.0, 0.080, 2e-6, 0.0), (20e-6, 4.0, 0.084, 2e-6, shift)]
+        write_train(tmp_path, events, 30e-6, extra=[settled_feedback])
+        result = figures(measure.leak(tmp_path))
+        assert result["baseline_shift_mv"][0] == pytest.approx(150.0, rel=1e-3)
+        assert result["gain_change_pct"][0] == pytest.approx(5.0, rel=0.01)
+
+
+def test_leak_gain_change_is_a_magnitude_either_way(tmp_path):
+    events = [(2e-6, 4.0, 0.084, 2e-6, 0.0), (20e-6, 4.0, 0.080, 2e-6, -0.1)]
+    write_train(tmp_path, events, 30e-6, extra=[settled_feedback])
+    result = figures(measure.leak(tmp_path))
+    assert result["gain_change_pct"][0] == pytest.approx(100 * (1 - 80 / 84), rel=0.01)
+    assert result["reset_share_pct"][0] == pytest.approx(100.0)
+
+
+def test_leak_reset_share_follows_the_climb_of_out1(tmp_path):
+    # out1 - in still climbing at 0.667 mV/us: the capacitor carries
+    # 300 fF x 0.667 V/s = 0.2 nA, a tenth of the 2 nA.
+    events = [(2e-6, 4.0, 0.080, 2e-6, 0.0), (20e-6, 4.0, 0.080, 2e-6, -0.1)]
+    write_train(tmp_path, events, 30e-6, extra=[lambda t: 0.1 + 666.7 * t])
+    result = figures(measure.leak(tmp_path))
+    assert result["reset_share_pct"][0] == pytest.approx(90.0, abs=0.1)
+
+
+def test_leak_needs_exactly_two_pulses(tmp_path):
+    write_train(tmp_path, hit_events(20.0), 42e-6, extra=[settled_feedback])
+    with pytest.raises(measure.MeasureError):
+        measure.leak(tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Function and wake
+# -----------------------------------------------------------------------------
+
+def logic_edge(at):
+    return lambda t: 1.8 if t >= at else 0.0
+
+
+def write_steps(folder, events, length, extra, slow_drop=0.0):
+    """wave.txt for the test-capacitor benches: output, source, drop, extra.
+
+    Each event steps the source down by 13.33 mV in 5 ns, and the drop across
+    the 50 ohm resistor carries the event's charge in that edge. slow_drop adds a
+    steady drop from 1 us to 3 us, as the input settling during a wake does.
+    """
+    lines = []
+    for index in range(int(round(length / STEP)) + 1):
+        t = index * STEP
+        output, source, drop = 0.8, 0.0, 0.0
+        for start, charge, amplitude, peaking, shift in events:
+            if t >= start - 1e-6:
+                output += shift
+            output += triangle(t, start, peaking, amplitude)
+            if t >= start + 5e-9:
+                source -= 13.333e-3
+            first = round(start / STEP) + 1
+            if first <= index < first + 5:
+                drop = charge * 1e-15 / (5 * STEP) / measure.TEST_SIEMENS
+        if 1e-6 <= t < 3e-6:
+            drop += slow_drop
+        columns = [output, source, drop] + [signal(t) for signal in extra]
+        lines.append(" ".join(f"{t:.9e} {value:.9e}" for value in columns))
+    with open(os.path.join(folder, "wave.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def wake_events(gains, shifts):
+    """Test charges every 10 us whose gain and baseline settle in steps."""
+    return [(5e-6 + index * 10e-6, 4.0, 0.020 * 4.0 * gain, 2e-6, shift)
+            for index, (gain, shift) in enumerate(zip(gains, shifts))]
+
+
+def test_function_peak_charge_and_ready(tmp_path):
+    events = [(40e-6, 4.0, 0.080, 2e-6, 0.0)]
+    write_steps(tmp_path, events, 50e-6, [logic_edge(31e-6)], slow_drop=0.05)
+    result = figures(measure.function(tmp_path))
+    assert result["peak_mv"][0] == pytest.approx(80.0, rel=1e-3)
+    assert result["charge_fc"][0] == pytest.approx(4.0, rel=0.02)
+    assert result["ready_us"][0] == pytest.approx(31.0, abs=0.02)
+
+
+def test_function_needs_one_test_step(tmp_path):
+    events = [(20e-6, 4.0, 0.080, 2e-6, 0.0), (40e-6, 4.0, 0.080, 2e-6, 0.0)]
+    write_steps(tmp_path, events, 50e-6, [logic_edge(31e-6)])
+    with pytest.raises(measure.MeasureError):
+        measure.function(tmp_path)
+
+
+def test_wake_finds_the_first_settled_charge_either_way(tmp_path):
+    # The gain settles from above in one run and from below in the other, and
+    # the fourth charge (at 35 us) is the first within 2% and 10 mV.
+    for sign in (1, -1):
+        gains = [1 + sign * 0.2, 1 + sign * 0.1, 1 + sign * 0.03, 1 + sign * 0.01, 1, 1, 1, 1]
+        shifts = [0.0] * 8
+        shifts[3] = 0.005
+        events = wake_events(gains, shifts)
+        write_steps(tmp_path, events, 85e-6, [logic_edge(30e-6), logic_edge(1e-6)], slow_drop=0.05)
+        result = figures(measure.wake(tmp_path))
+        assert result["settle_us"][0] == pytest.approx(34.0, abs=0.05)
+        assert result["ready_us"][0] == pytest.approx(29.0, abs=0.05)
+        assert result["wake_us"][0] == pytest.approx(34.0, abs=0.05)
+        assert result["ready_early_us"][0] == pytest.approx(5.0, abs=0.05)
+
+
+def test_wake_baseline_step_delays_the_settled_charge(tmp_path):
+    gains = [1.0] * 8
+    shifts = [0.0, 0.0, 0.0, 0.0, -0.015, 0.0, 0.0, 0.0]
+    write_steps(tmp_path, wake_events(gains, shifts), 85e-6, [logic_edge(60e-6), logic_edge(1e-6)])
+    result = figures(measure.wake(tmp_path))
+    assert result["settle_us"][0] == pytest.approx(44.0, abs=0.05)
+    assert result["wake_us"][0] == pytest.approx(59.0, abs=0.05)
+    assert result["ready_early_us"][0] == 0.0
+
+
+def test_wake_unsettled_to_the_end_fails(tmp_path):
+    gains = [1.0, 1.0, 1.0, 1.0, 1.0, 1.1, 1.0, 1.0]
+    write_steps(tmp_path, wake_events(gains, [0.0] * 8), 85e-6, [logic_edge(30e-6), logic_edge(1e-6)])
+    with pytest.raises(measure.MeasureError):
+        measure.wake(tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Bad input
+# -----------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.hit(tmp_path)
+
+
+def test_garbled_line_fails(tmp_path):
+    path = write_train(tmp_path, hit_events(20.0), 42e-6)
+    with open(path, "a") as handle:
+        handle.write("4.2e-05 0.8 4.2e-05 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.hit(tmp_path)
+
+
+def test_wrong_column_count_fails(tmp_path):
+    path = os.path.join(tmp_path, "wave.txt")
+    with open(path, "w") as handle:
+        for index in range(20):
+            handle.write(f"{index * 1e-9} 0.8\n")
+    with pytest.raises(measure.MeasureError):
+        measure.hit(tmp_path)
+
+
+def test_main_exits_non_zero_on_bad_input(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["hit"]) == 1
+    assert "gain_mv_fc" not in capsys.readouterr().out
+    assert measure.main(["nothing"]) == 2
+
+
+# -----------------------------------------------------------------------------
+# Noise
+# -----------------------------------------------------------------------------
+
+NOISE_LOG = """\
+onoise_total = 3.0e-04
+onoise_total_m.xchannel.xcore.xcsa.xinput.msky130_fd_pr__pfet_01v8 = 2.4e-04
+onoise_total_m.xchannel.xcore.xcsa.xinput.msky130_fd_pr__pfet_01v8.1overf = 2.0e-04
+onoise_total_m.xchannel.xcore.xcsa.xinput.msky130_fd_pr__pfet_01v8.id = 1.3e-04
+onoise_total_r.xchannel.xcore.xpz.xri.x0.rbody = 1.2e-04
+onoise_total_r.xchannel.xcore.xpz.xri.x0.rbody_thermal = 1.2e-04
+onoise_total_r.xchannel.xcore.xpz.xri.x0.rhead = 1.6e-04
+onoise_total_d.xpixel.dleak = 0.9e-04
+"""
+
+
+def test_noise_enc_from_total_and_gain(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(NOISE_LOG)
+    # 1 fC gives 20 mV, so one electron gives 3.2 uV and 300 uV rms is 93.6 e.
+    write_train(tmp_path, [(5e-6, 1.0, 0.020, 2e-6, 0.0)], 15e-6)
+    result = figures(measure.noise(tmp_path))
+    assert result["enc_e"][0] == pytest.approx(3.0e-4 / (0.020 * measure.ELECTRON_FC), rel=1e-3)
+    listed = capsys.readouterr().out.splitlines()
+    assert listed[0].startswith("noise source xchannel.xcore.xcsa.xinput: 74.9 e")
+    assert listed[1].startswith("noise source xchannel.xcore.xpz.xri: 62.4 e")
+    assert listed[2].startswith("noise source xpixel.dleak: 28.1 e")
+
+
+def test_noise_without_total_fails(tmp_path):
+    (tmp_path / "run.log").write_text(NOISE_LOG.replace("onoise_total = 3.0e-04\n", ""))
+    write_train(tmp_path, [(5e-6, 1.0, 0.020, 2e-6, 0.0)], 15e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.noise(tmp_path)
+
+
+def test_noise_nan_fails(tmp_path):
+    (tmp_path / "run.log").write_text(NOISE_LOG.replace("= 0.9e-04", "= nan"))
+    write_train(tmp_path, [(5e-6, 1.0, 0.020, 2e-6, 0.0)], 15e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.noise(tmp_path)
