@@ -27,9 +27,24 @@ OP_CELLS_bias   := cells/bias.sp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl synth op function unit test clean
+.PHONY: all setup rtl synth op function unit test clean
 
 all: rtl synth
+
+# -----------------------------------------------------------------------------
+# Tools
+# -----------------------------------------------------------------------------
+
+# The EDA tools and the PDK come with the machine. Debian and PyPI supply the
+# rest, and a missing tool stops the build here.
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make > /dev/null
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check pytest
+	@for tool in $(SIGNOFF) ngspice iverilog vvp yosys; do \
+	    command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -d $(PDK_ROOT)/sky130A || { echo "missing PDK under $(PDK_ROOT)"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Sequencer
@@ -58,7 +73,7 @@ $(SEQ):
 
 op: doc/op_points.txt
 
-doc/op_points.txt: $(foreach c,$(CORNERS),$(foreach b,$(OP_BLOCKS),$(BUILD)/op/$(c)/$(b).log))
+doc/op_points.txt: scripts/op_table.py $(foreach c,$(CORNERS),$(foreach b,$(OP_BLOCKS),$(BUILD)/op/$(c)/$(b).log))
 	$(PYTHON) scripts/op_table.py $(BUILD)/op "$(CORNERS)" "$(OP_BLOCKS)" > $@
 
 define op_rule
@@ -68,7 +83,7 @@ $(BUILD)/op/$(1)/$(2).log: benches/op/$(2).sp $(OP_CELLS_$(2)) $(LIMITS) scripts
 	{ head -n 1 benches/op/$(2).sp; \
 	  $(PYTHON) scripts/corner_header.py $(LIMITS) $(1); \
 	  cat $(OP_CELLS_$(2)); tail -n +2 benches/op/$(2).sp; } > $$(@D)/$(2).sp
-	cd $$(@D) && ngspice -b $(2).sp > $(2).log 2>&1
+	cd $$(@D) && ngspice -b $(2).sp > $(2).log 2> $(2).err
 endef
 $(foreach c,$(CORNERS),$(foreach b,$(OP_BLOCKS),$(eval $(call op_rule,$(c),$(b)))))
 

@@ -21,10 +21,11 @@ Dleak  vss in leakage
 * Static controls
 * -----------------------------------------------------------------------------
 
-* Awake with hold open and the code at its centre (3), each level through the
-* 1 kOhm output of a driving gate.
-.subckt awake hold_i bias_en_i code0_i code1_i code2_i vdd vss
-Rhold  hold_i    vss   1k
+* Awake with the code at its centre (3) and hold open, or closed with hold=1,
+* each level through the 1 kOhm output of a driving gate.
+.subckt awake hold_i bias_en_i code0_i code1_i code2_i vdd vss hold=0
+Vhold  hold_level vss  {hold*vdd}
+Rhold  hold_i    hold_level 1k
 Rbias  bias_en_i vdd   1k
 Rcode0 code0_i   vdd   1k
 Rcode1 code1_i   vdd   1k

@@ -24,10 +24,10 @@ Vtest test_source 0 pwl(0 0 45u 0 45.005u -13.333m)
 Rtest test_source test 50
 
 .control
-save out test_source test ready
+save out test_source test ready en
 tran 5n 55u
 let test_drop = v(test) - v(test_source)
-wrdata wave.txt v(out) v(test_source) test_drop v(ready)
+wrdata wave.txt v(out) v(test_source) test_drop v(ready) v(en)
 .endc
 
 .end

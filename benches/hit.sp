@@ -34,7 +34,7 @@ Gcharge in 0 charge 0 1u
 
 .control
 op
-let out1_in_mv = 1000 * (v(xchannel.xcore.out1) - v(in))
+let out1_in_mv = 1000 * (v(xchannel.xopen.xcore.out1) - v(in))
 echo "out1_in_mv = $&out1_in_mv"
 save out charge
 tran 5n 115u

@@ -28,9 +28,9 @@ Vcharge charge 0 pwl(
 Gcharge in 0 charge 0 1u
 
 .control
-save out charge in xchannel.xcore.out1
+save out charge in xchannel.xopen.xcore.out1
 tran 5n 110u
-let feedback = v(xchannel.xcore.out1) - v(in)
+let feedback = v(xchannel.xopen.xcore.out1) - v(in)
 wrdata wave.txt v(out) v(charge) feedback
 .endc
 

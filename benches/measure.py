@@ -39,6 +39,12 @@ FEEDBACK_FARAD = 300e-15
 LEAK_HIGH_AMPERE = 2e-9
 SLOPE_WINDOW = 2e-6
 
+# Loops of the loop bench, in the order of its injections: the charge
+# amplifier with hold open at 10 pA and at 2 nA and with hold closed, the
+# integrator, the Sallen-Key amplifier, the shaper's reference buffer and the
+# bias block's vgf buffer.
+LOOPS = ["csa", "csa", "csa", "int", "sk", "ref", "vgf"]
+
 ELECTRON_FC = 1.602176634e-4
 # Sources listed by the noise bench, largest first
 NOISE_SOURCES = 8
@@ -54,30 +60,10 @@ class MeasureError(Exception):
 
 def read_wrdata(path, columns):
     """Time and `columns` value vectors from an ngspice wrdata file."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no waveform file {path}")
-    time, values = [], [[] for _ in range(columns)]
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2 * columns:
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * columns}")
-            try:
-                numbers = [float(field) for field in fields]
-            except ValueError as error:
-                raise MeasureError(f"{path}:{number}: {error}") from None
-            if any(not math.isfinite(value) for value in numbers):
-                raise MeasureError(f"{path}:{number}: not a finite number")
-            if time and numbers[0] < time[-1]:
-                raise MeasureError(f"{path}:{number}: time runs backwards")
-            time.append(numbers[0])
-            for index in range(columns):
-                values[index].append(numbers[2 * index + 1])
-    if len(time) < 10:
-        raise MeasureError(f"{path}: only {len(time)} points")
-    return time, values
+    time, values = read_wrdata_columns(path, columns, 2)
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, [parts[0] for parts in values]
 
 
 # -----------------------------------------------------------------------------
@@ -272,12 +258,17 @@ def leak(folder):
             ("reset_share_pct", share)]
 
 
-def rising_edge(time, signal):
-    """First instant at which a logic signal passes half its highest level."""
+def rising_edge(time, signal, after=None):
+    """First instant after `after` at which a logic signal rises through half
+    its highest level, from below a quarter of it."""
     level = max(signal) / 2
     if level <= 0:
         raise MeasureError("a logic signal never rises")
+    low = after is None
     for index in range(1, len(signal)):
+        if not low:
+            low = time[index] > after and signal[index] < level / 2
+            continue
         if signal[index - 1] < level <= signal[index]:
             share = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
             return time[index - 1] + share * (time[index] - time[index - 1])
@@ -286,14 +277,16 @@ def rising_edge(time, signal):
 
 def function(folder):
     """Peak of the one test charge after the wake, and when ready rose."""
-    time, (output, source, drop, ready) = read_wrdata(os.path.join(folder, "wave.txt"), 4)
+    time, (output, source, drop, ready, enable) = read_wrdata(os.path.join(folder, "wave.txt"), 5)
     found = test_steps(time, source, drop)
     if len(found) != 1:
         raise MeasureError(f"{len(found)} test charges, expected 1")
     start, _, charge = found[0]
     _, amplitude, peaking = shaped_pulse(time, output, start, time[-1])
+    enabled = rising_edge(time, enable)
+    raised = rising_edge(time, ready, after=enabled)
     return [("peak_mv", amplitude * 1e3), ("charge_fc", charge),
-            ("tpeak_us", peaking * 1e6), ("ready_us", rising_edge(time, ready) * 1e6)]
+            ("tpeak_us", peaking * 1e6), ("ready_us", (raised - enabled) * 1e6)]
 
 
 def settling(time, output, found, limit_mv, limit_pct):
@@ -334,7 +327,7 @@ def wake(folder):
     found = test_steps(time, source, drop)
     settled = settling(time, output, found, limit_mv=10, limit_pct=2)
     enabled = rising_edge(time, enable)
-    raised = rising_edge(time, ready)
+    raised = rising_edge(time, ready, after=enabled)
     return [("wake_us", (max(settled, raised) - enabled) * 1e6),
             ("settle_us", (settled - enabled) * 1e6),
             ("ready_us", (raised - enabled) * 1e6),
@@ -407,7 +400,98 @@ def noise(folder):
     return figures
 
 
-BENCHES = {"function": function, "hit": hit, "leak": leak, "noise": noise, "wake": wake}
+def read_complex(path, columns):
+    """Frequency and `columns` complex vectors from an ngspice wrdata file."""
+    frequency, values = read_wrdata_columns(path, columns, 3)
+    return frequency, [[complex(re, im) for re, im in zip(*pair)] for pair in values]
+
+
+def read_wrdata_columns(path, columns, width):
+    """Like read_wrdata, for vectors written as `width` columns each."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    scale, values = [], [[[] for _ in range(width - 1)] for _ in range(columns)]
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != width * columns:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {width * columns}")
+            try:
+                numbers = [float(field) for field in fields]
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+            if any(not math.isfinite(value) for value in numbers):
+                raise MeasureError(f"{path}:{number}: not a finite number")
+            scale.append(numbers[0])
+            for index in range(columns):
+                for part in range(width - 1):
+                    values[index][part].append(numbers[width * index + 1 + part])
+    if len(scale) < 10:
+        raise MeasureError(f"{path}: only {len(scale)} points")
+    return scale, values
+
+
+def loop_gain(forward, ret, injected):
+    """Loop gain from a series voltage and a shunt current injection.
+
+    `forward` and `ret` are the voltages on the amplifier side and on the
+    feedback side in the voltage run, and `injected` is the current of the
+    series source (amplifier side to feedback side) in the current run, with
+    1 A pushed into the amplifier side. 1/(1+T) = 1/(1+Tv) + 1/(1+Ti), with
+    Tv = -ret/forward and Ti the ratio of the currents into the feedback side
+    and into the amplifier, i / (1 - i), so that 1/(1+Ti) = 1 - i.
+    """
+    voltage = -ret / forward
+    return 1 / (1 / (1 + voltage) + (1 - injected)) - 1
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees and unity-gain frequency of a loop gain."""
+    phases, previous = [], None
+    for value in gain:
+        phase = math.degrees(math.atan2(value.imag, value.real))
+        if previous is not None:
+            while phase - previous > 180:
+                phase -= 360
+            while phase - previous < -180:
+                phase += 360
+        phases.append(phase)
+        previous = phase
+    if abs(gain[0]) <= 1:
+        raise MeasureError("the loop gain is below 1 at the lowest frequency")
+    if abs(phases[0]) > 90:
+        raise MeasureError(f"the loop feeds back positively at low frequency ({phases[0]:.0f} deg)")
+    for index in range(1, len(gain)):
+        high, low = abs(gain[index - 1]), abs(gain[index])
+        if high >= 1 > low:
+            share = math.log(high) / (math.log(high) - math.log(low))
+            crossing = math.exp(math.log(frequency[index - 1])
+                                + share * (math.log(frequency[index]) - math.log(frequency[index - 1])))
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            return 180 + phase, crossing
+    raise MeasureError("the loop gain never falls through 1")
+
+
+def loop(folder):
+    """Phase margin of each feedback amplifier, in the deck's order of loops."""
+    frequency, voltages = read_complex(os.path.join(folder, "loop_v.txt"), 2 * len(LOOPS))
+    check, currents = read_complex(os.path.join(folder, "loop_i.txt"), len(LOOPS))
+    if check != frequency:
+        raise MeasureError("the two injection runs have different frequencies")
+    figures = []
+    for index, name in enumerate(LOOPS):
+        forward, ret = voltages[2 * index], voltages[2 * index + 1]
+        gain = [loop_gain(f, r, i) for f, r, i in zip(forward, ret, currents[index])]
+        margin, crossing = phase_margin(frequency, gain)
+        figures.append((f"pm_{name}_deg", margin))
+        figures.append((f"fc_{name}_mhz", crossing / 1e6))
+    return figures
+
+
+BENCHES = {"function": function, "hit": hit, "leak": leak, "loop": loop, "noise": noise,
+           "wake": wake}
 
 
 def main(arguments):

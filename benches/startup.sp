@@ -12,7 +12,7 @@ Redge        edge      en_a       1k
 XIp_a        enn_a     en_a       vdd_en   vdd_en   sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XIn_a        enn_a     en_a       0        0        sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
 
-xbias        en_a enn_a csa_a int_a sk_a buf_a vref_a vgf_a vdd_en 0 bias
+xbias        en_a enn_a csa_a int_a sk_a buf_a vref_a vgf_a vgf_a vdd_en 0 bias
 
 Vsense_a     csa_a     csa_load_a 0
 XLc_a        csa_load_a csa_load_a 0       0        sky130_fd_pr__nfet_01v8  w=2    l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -30,7 +30,7 @@ Rtie_b       vdd_ramp  en_b       1k
 XIp_b        enn_b     en_b       vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XIn_b        enn_b     en_b       0        0        sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
 
-xbias_ramp   en_b enn_b csa_b int_b sk_b buf_b vref_b vgf_b vdd_ramp 0 bias
+xbias_ramp   en_b enn_b csa_b int_b sk_b buf_b vref_b vgf_b vgf_b vdd_ramp 0 bias
 
 Vsense_b     csa_b     csa_load_b 0
 XLc_b        csa_load_b csa_load_b 0       0        sky130_fd_pr__nfet_01v8  w=2    l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -48,7 +48,7 @@ Rtie_c       0         en_c       1k
 XIp_c        enn_c     en_c       vdd_off  vdd_off  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XIn_c        enn_c     en_c       0        0        sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
 
-xbias_off    en_c enn_c csa_c int_c sk_c buf_c vref_c vgf_c vdd_off 0 bias
+xbias_off    en_c enn_c csa_c int_c sk_c buf_c vref_c vgf_c vgf_c vdd_off 0 bias
 
 XLc_c        csa_c     csa_c      0        0        sky130_fd_pr__nfet_01v8  w=2    l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58
 XLi_c        int_c     int_c      0        0        sky130_fd_pr__nfet_01v8  w=2    l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58

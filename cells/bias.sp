@@ -3,7 +3,7 @@
 * bias.sp  Beta-multiplier bias, reference lines, start-up
 *------------------------------------------------------------------------------
 
-.subckt bias bias_en bias_en_n ib_csa ib_int ib_sk ib_buf vref vgf vdd vss
+.subckt bias bias_en bias_en_n ib_csa ib_int ib_sk ib_buf vref vgf vgf_amp vdd vss
 
 *------------------------------------------------------------------------------
 * Beta multiplier
@@ -62,14 +62,14 @@ XTn   vtop     bias_en   usrc    vss  sky130_fd_pr__nfet_01v8     w=1       l=0.
 *------------------------------------------------------------------------------
 * Reset unit replicas
 *------------------------------------------------------------------------------
-XU1   vgfr     vgfr      usrc    vdd  sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58  $ reset unit, 8 in parallel
-XU2   vgfr     vgfr      usrc    vdd  sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
-XU3   vgfr     vgfr      usrc    vdd  sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
-XU4   vgfr     vgfr      usrc    vdd  sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
-XU5   vgfr     vgfr      usrc    vdd  sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
-XU6   vgfr     vgfr      usrc    vdd  sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
-XU7   vgfr     vgfr      usrc    vdd  sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
-XU8   vgfr     vgfr      usrc    vdd  sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
+XU1   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58  $ reset unit, 8 in parallel, body at its source like the array
+XU2   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
+XU3   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
+XU4   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
+XU5   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
+XU6   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
+XU7   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
+XU8   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
 XK01  vgfr     ngate     stack1  vss  sky130_fd_pr__nfet_01v8     w=2       l=2       ad=0.58   as=0.58   pd=4.58   ps=4.58  $ one finger of XMn1, 16 in series sink 5 uA / 320
 XK02  stack1   ngate     stack2  vss  sky130_fd_pr__nfet_01v8     w=2       l=2       ad=0.58   as=0.58   pd=4.58   ps=4.58
 XK03  stack2   ngate     stack3  vss  sky130_fd_pr__nfet_01v8     w=2       l=2       ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -94,7 +94,7 @@ XK16  stack15  ngate     vss     vss  sky130_fd_pr__nfet_01v8     w=2       l=2 
 * start from vdd, so a follower drives the reset array's gates.
 XBt   btail    pgate     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=4       l=4       ad=1.16   as=1.16   pd=8.58   ps=8.58  $ half of XMp3, 2.5 uA tail
 XBp1  bmirror  vgfr      btail   vdd  sky130_fd_pr__pfet_01v8_lvt w=4       l=4       ad=1.16   as=1.16   pd=8.58   ps=8.58  $ lvt pair accepts inputs down to 0 V
-XBp2  vgf      vgf       btail   vdd  sky130_fd_pr__pfet_01v8_lvt w=4       l=4       ad=1.16   as=1.16   pd=8.58   ps=8.58  $ matches XBp1
+XBp2  vgf      vgf_amp   btail   vdd  sky130_fd_pr__pfet_01v8_lvt w=4       l=4       ad=1.16   as=1.16   pd=8.58   ps=8.58  $ matches XBp1
 XBn1  bmirror  bmirror   vss     vss  sky130_fd_pr__nfet_01v8     w=8       l=4       ad=2.32   as=2.32   pd=16.58  ps=16.58  $ wide for vgf near 0 V at ss_cold, L 4 for DIBL
 XBn2  vgf      bmirror   vss     vss  sky130_fd_pr__nfet_01v8     w=8       l=4       ad=2.32   as=2.32   pd=16.58  ps=16.58  $ matches XBn1
 

@@ -3,7 +3,7 @@
 * csa.sp  Folded-cascode charge amplifier with hold and sleep clamp
 *-------------------------------------------------------------------------------
 
-.subckt csa in test out1 ib_csa hold hold_n bias_en bias_en_n vdd vss
+.subckt csa in in_amp test out1 ib_csa hold hold_n bias_en bias_en_n vdd vss
 
 *-------------------------------------------------------------------------------
 * Bias
@@ -61,7 +61,7 @@ xsleep_p    bias_p    bias_en vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.4
 * Amplifier
 *-------------------------------------------------------------------------------
 
-xinput      fold      in      vdd     vdd     sky130_fd_pr__pfet_01v8      w=1000  l=0.5 nf=100 ad=145    as=147.9  pd=1029   ps=1050   $ 450 uA near inversion coefficient 2, gm near 7 mS
+xinput      fold      in_amp  vdd     vdd     sky130_fd_pr__pfet_01v8      w=1000  l=0.5 nf=100 ad=145    as=147.9  pd=1029   ps=1050   $ 450 uA near inversion coefficient 2, gm near 7 mS
 xsink       fold      sink_gate vss   vss     sky130_fd_pr__nfet_01v8      w=404   l=8   nf=202 ad=58.58  as=59.16  pd=462.6  ps=467.2  $ 500 uA, reference density at twice the length for less 1/f noise
 xcasc_n     out1      casc_n  fold    vss     sky130_fd_pr__nfet_01v8      w=40    l=1   nf=8   ad=5.8    as=7.25   pd=42.32  ps=52.9   $ 50 uA near weak inversion, L of 1 um for output resistance
 xcasc_p     out1      casc_p  load    vdd     sky130_fd_pr__pfet_01v8      w=40    l=0.5 nf=8   ad=5.8    as=7.25   pd=42.32  ps=52.9   $ 50 uA near weak inversion, small Vdsat

@@ -3,7 +3,7 @@
 * pz.sp  Pole-zero capacitors and tapped integrator
 *-------------------------------------------------------------------------------
 
-.subckt pz out1 sum out2 vref ib_int code0 code1 code2 code0_n code1_n code2_n
+.subckt pz out1 sum sum_amp out2 vref ib_int code0 code1 code2 code0_n code1_n code2_n
 + bias_en bias_en_n vdd vss
 
 *-------------------------------------------------------------------------------
@@ -68,7 +68,7 @@ XMs3  stage1 bias_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 *-------------------------------------------------------------------------------
 XMt   tail   pbias  vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=25.8 ps=25.8  $ 5 units, 25 uA
 * LVT pair because vref reaches 0.60 V at ss_cold, too low for a 1 V threshold.
-XMi1  mirror sum   tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=48.6 ps=48.6  $ weak inversion for gm and low noise
+XMi1  mirror sum_amp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=48.6 ps=48.6  $ weak inversion for gm and low noise
 XMi2  stage1 vref  tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=48.6 ps=48.6  $ weak inversion for gm and low noise
 XMl1  mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2  $ strong inversion and long L for low 1/f noise
 XMl2  stage1 mirror vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2  $ strong inversion and long L for low 1/f noise

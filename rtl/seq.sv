@@ -6,7 +6,9 @@
 
 module seq #(
     parameter int unsigned HOLD_CYCLES  = 120,
-    parameter int unsigned READY_CYCLES = 180,
+    // ready follows the release of hold by 28 us, after the channel has
+    // settled at 2 nA at every corner of the wake bench (35 us from en).
+    parameter int unsigned READY_CYCLES = 280,
     parameter logic [2:0]  CODE_CENTRE  = 3'd3
 ) (
     input  logic       clk,

@@ -2,7 +2,9 @@
 # test_measure.py  Known-answer tests of the bench measurements
 # =============================================================================
 
+import math
 import os
+import subprocess
 import sys
 
 import pytest
@@ -202,18 +204,23 @@ def wake_events(gains, shifts):
             for index, (gain, shift) in enumerate(zip(gains, shifts))]
 
 
+def unknown_then_edge(at):
+    # ready reads half the supply while the logic is unknown, before reset
+    return lambda t: 0.9 if t < 0.05e-6 else (1.8 if t >= at else 0.0)
+
+
 def test_function_peak_charge_and_ready(tmp_path):
     events = [(40e-6, 4.0, 0.080, 2e-6, 0.0)]
-    write_steps(tmp_path, events, 50e-6, [logic_edge(31e-6)], slow_drop=0.05)
+    write_steps(tmp_path, events, 50e-6, [unknown_then_edge(31e-6), logic_edge(1e-6)], slow_drop=0.05)
     result = figures(measure.function(tmp_path))
     assert result["peak_mv"][0] == pytest.approx(80.0, rel=1e-3)
     assert result["charge_fc"][0] == pytest.approx(4.0, rel=0.02)
-    assert result["ready_us"][0] == pytest.approx(31.0, abs=0.02)
+    assert result["ready_us"][0] == pytest.approx(30.0, abs=0.02)
 
 
 def test_function_needs_one_test_step(tmp_path):
     events = [(20e-6, 4.0, 0.080, 2e-6, 0.0), (40e-6, 4.0, 0.080, 2e-6, 0.0)]
-    write_steps(tmp_path, events, 50e-6, [logic_edge(31e-6)])
+    write_steps(tmp_path, events, 50e-6, [logic_edge(31e-6), logic_edge(1e-6)])
     with pytest.raises(measure.MeasureError):
         measure.function(tmp_path)
 
@@ -226,7 +233,7 @@ def test_wake_finds_the_first_settled_charge_either_way(tmp_path):
         shifts = [0.0] * 8
         shifts[3] = 0.005
         events = wake_events(gains, shifts)
-        write_steps(tmp_path, events, 85e-6, [logic_edge(30e-6), logic_edge(1e-6)], slow_drop=0.05)
+        write_steps(tmp_path, events, 85e-6, [unknown_then_edge(30e-6), logic_edge(1e-6)], slow_drop=0.05)
         result = figures(measure.wake(tmp_path))
         assert result["settle_us"][0] == pytest.approx(34.0, abs=0.05)
         assert result["ready_us"][0] == pytest.approx(29.0, abs=0.05)
@@ -324,3 +331,55 @@ def test_noise_nan_fails(tmp_path):
     write_train(tmp_path, [(5e-6, 1.0, 0.020, 2e-6, 0.0)], 15e-6)
     with pytest.raises(measure.MeasureError):
         measure.noise(tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Loop
+# -----------------------------------------------------------------------------
+
+def two_pole(frequency):
+    # 1000 x 1 kHz of gain-bandwidth over a second pole at 1 MHz
+    s = 1j * frequency
+    return 1000 / ((1 + s / 1e3) * (1 + s / 1e6))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = [10 ** (3 + k / 40) for k in range(241)]
+    # |T| = 1 where x sqrt(1 + x^2) = 1 for x = f / 1 MHz, so x = 0.786
+    margin, crossing = measure.phase_margin(frequency, [two_pole(f) for f in frequency])
+    expected = 180 - math.degrees(math.atan(0.786e6 / 1e3)) - math.degrees(math.atan(0.786))
+    assert crossing == pytest.approx(0.786e6, rel=0.01)
+    assert margin == pytest.approx(expected, abs=0.3)
+
+
+def test_loop_gain_with_an_ideal_amplifier_is_the_voltage_ratio():
+    for gain in (two_pole(1e4), two_pole(2e6)):
+        forward, ret = 1 / (1 + gain), -gain / (1 + gain)
+        assert measure.loop_gain(forward, ret, 1.0) == pytest.approx(gain)
+
+
+def test_positive_feedback_fails():
+    frequency = [10 ** (3 + k / 40) for k in range(241)]
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, [-two_pole(f) for f in frequency])
+
+
+def test_loop_without_crossing_fails():
+    frequency = [10 ** (3 + k / 40) for k in range(41)]
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, [two_pole(f) for f in frequency])
+
+
+def test_tian_probes_give_the_return_ratio(tmp_path):
+    deck = os.path.join(os.path.dirname(__file__), "cases", "loop_known.sp")
+    subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, check=True,
+                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    frequency, (forward, ret) = measure.read_complex(os.path.join(tmp_path, "loop_v.txt"), 2)
+    _, (current,) = measure.read_complex(os.path.join(tmp_path, "loop_i.txt"), 1)
+    for f, y, x, i in zip(frequency, forward, ret, current):
+        s = 2j * math.pi * f
+        input_impedance = 1 / (1 / 20e3 + s * 10e-12 + 1 / 50e3 + s * 3e-12)
+        output_impedance = 1 / (1 / 100e3 + s * 1e-12)
+        total = 1 / (1 / output_impedance + 1 / (10e3 + input_impedance))
+        expected = 1e-3 * total * input_impedance / (10e3 + input_impedance)
+        assert measure.loop_gain(y, x, i) == pytest.approx(expected, rel=1e-3)

@@ -7,7 +7,7 @@ Vsupply      vdd       0          {vdd}
 Ven          bias_en   0          {vdd}
 Ven_n        bias_en_n 0          0
 
-xbias        bias_en bias_en_n ib_csa ib_int ib_sk ib_buf vref vgf vdd 0 bias
+xbias        bias_en bias_en_n ib_csa ib_int ib_sk ib_buf vref vgf vgf vdd 0 bias
 
 *------------------------------------------------------------------------------
 * Loads

@@ -21,7 +21,7 @@ ibias       vdd       ib_csa  5u
 * Device under test
 *-------------------------------------------------------------------------------
 
-xcsa        in test out1 ib_csa hold hold_n bias_en bias_en_n vdd vss  csa
+xcsa        in in test out1 ib_csa hold hold_n bias_en bias_en_n vdd vss  csa
 xreset      out1 in sum vgf vdd vss                                   reset
 
 *-------------------------------------------------------------------------------
@@ -42,12 +42,11 @@ esum        sum       0       vref    0       1
 *-------------------------------------------------------------------------------
 
 * The replica gate is grounded and 2 nA is forced into its source, so the
-* source rises by Vsg. Drain and body follow the source so that Vsd is 140 mV
-* and Vbs matches a unit whose source sits at vref + 140 mV.
+* source rises by Vsg. The drain follows the source so that Vsd is 140 mV, and
+* the body sits at the source as in the array.
 ireplica    vdd       replica_s   2n
 breplica_d  replica_d 0       v = v(replica_s) - 0.14
-breplica_b  replica_b 0       v = v(replica_s) + v(vdd) - v(vref) - 0.14
-xreplica    replica_d 0       replica_s replica_b  sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreplica    replica_d 0       replica_s replica_s  sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 bvgf        vgf       0       v = v(vref) + 0.14 - v(replica_s)
 
 *-------------------------------------------------------------------------------

@@ -27,7 +27,7 @@ Icopy out1 sum  40n
 *-------------------------------------------------------------------------------
 * Block under test, code 3
 *-------------------------------------------------------------------------------
-Xpz out1 sum out2 vref ib_int high high low low low high high low vdd vss pz
+Xpz out1 sum sum out2 vref ib_int high high low low low high high low vdd vss pz
 
 .control
 op

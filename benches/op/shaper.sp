@@ -27,7 +27,7 @@ Vdv   shift 0    -0.046
 *-------------------------------------------------------------------------------
 * Blocks under test, code 3
 *-------------------------------------------------------------------------------
-Xsk   out2 out3 vref ib_sk high high low low low high high low vdd vss shaper
+Xsk   out2 out3 sko sko ref ref vref ib_sk high high low low low high high low vdd vss shaper
 Xbuf  out3 out ib_buf high low vdd vss buffer
 Cload out  0    2p
 

@@ -1,0 +1,167 @@
+==========================
+MUDEX design failure notes
+==========================
+
+Each note gives a failure met while the first channel was designed, its cause
+and its fix. The figures are from scratch runs of single blocks with ideal
+neighbours, unless a note names a bench.
+
+1. Charge amplifier
+===================
+
+1.1 Operating point lost at the slow corners
+--------------------------------------------
+The first vgf stand-in of the operating-point deck drove the gate through a
+high-gain current-balance loop, which did not converge at ss_hot and ss_cold.
+An open-loop replica (2 nA forced into its source, gate grounded) converges
+at every corner.
+
+1.2 NaN from a narrow long NMOS at ss_cold
+------------------------------------------
+nfet_01v8 at W = 0.42 um and L = 20 um returned NaN at ss and -20 C inside the
+circuit, although the same device alone did not. The hold switch NMOS is now
+0.5 um wide, and its comment says why.
+
+1.3 Folded branch starved at ss_cold
+------------------------------------
+The first bias filters used lvt devices at zero gate-source voltage, which
+reached about 1e13 ohm when cold, so the simulator's gmin current pulled the
+load gate off and the branch fell to 4 uA. Replica-biased subthreshold filters
+of 130 MOhm to 1.4 GOhm track the corners instead.
+
+1.4 Reference noise through the 100:1 mirror
+--------------------------------------------
+Unfiltered, the sink and load mirrors multiply the reference diode's noise to
+about 330 e at the input. The sink, load and cascode gates are filtered, and a
+small switch bypasses each filter while hold is asserted, so that the wake is
+not slowed.
+
+1.5 Sink 1/f noise
+------------------
+The 500 uA sink at L = 4 um gave 71 e of 1/f noise. Doubling its length at the
+reference's current density brought it to 36 e.
+
+1.6 Folded branch at 40 uA instead of 50 uA
+-------------------------------------------
+The PMOS reference ran at 2.2 uA from a narrower mirror and at a larger
+drain-source voltage than the load. A 5 uA reference of two fingers and a load
+of 22 fingers restored 50 uA.
+
+1.7 Phase margin with hold closed
+---------------------------------
+A single L = 20 um transmission gate (0.35 to 0.95 MOhm) left 64.8 degrees at
+ff_cold with hold closed. Two gates in series (0.75 to 1.85 MOhm) move the zero
+of the switch and Cf below the crossover.
+
+1.8 out1 jump at the release of hold
+------------------------------------
+About 23 fC of channel charge from the hold NMOS lifted out1 by 50 to 93 mV at
+every release, which Mf needs milliseconds to remove at 10 pA. A charge
+cancelling dummy of 0.5/13 um on ``in``, driven by hold_n, leaves -17 to
++26 mV.
+
+2. Reset array and vgf
+======================
+
+2.1 vgf below ground at ss_cold
+-------------------------------
+With the reset units' body at vdd, a unit with its source at 0.73 V needs a
+source-gate voltage of about 0.72 V for 2 nA at ss_cold, so vgf had to be
+about -40 mV and clipped at ground (dV of 200 mV instead of 140 mV). The array
+now sits in a well of its own at out1, and the bias replicas' body sits at
+their source, which removes the body effect.
+
+3. Pole-zero stage and shaper
+=============================
+
+3.1 Sallen-Key gain too low
+---------------------------
+A five-transistor vref follower with about 26 kOhm of output resistance, in
+series with a 100 kOhm Rg, set K to 2.82 and the gain to 14.7 mV/fC. A
+two-stage follower restored K to 3.28.
+
+3.2 Reference buffer margin of 56 degrees
+-----------------------------------------
+Its Miller capacitor had no zero resistor, and the right-half-plane zero took
+the margin. A 20 kOhm resistor in series gives 67 to 77 degrees.
+
+3.3 Noise added after the filter
+--------------------------------
+A low-impedance resistive divider and the vref follower put wideband noise on
+out3 with gain K, outside the filtering, and the chain gave 221 e. A
+capacitor-compensated divider, an RC after the amplifier, long low-gm loads and
+a filtered buffer gate brought it to about 92 e.
+
+3.4 Slow wake through the divider
+---------------------------------
+The first compensated divider had a time constant of 10.5 us, and out took
+28.7 us after bias_en to settle within 10 mV. A time constant of 4.9 us settles
+in 15.9 us at tt and 19.6 us at ss_hot.
+
+3.5 MOS capacitor with no model
+-------------------------------
+A 36 x 36 um pfet capacitor stopped with "could not find a valid modelname",
+because the pfet_01v8 bins end at L = 20 um. It is W = 60, L = 20 um, nf = 3.
+
+3.6 Integrator offset from narrower loads
+-----------------------------------------
+Narrowing the integrator loads to 6/8 um pulled sum 4.5 mV below vref. They are
+back at 12/8 um, with an offset near 2.3 mV.
+
+4. Bias
+=======
+
+4.1 Start-up device left on
+---------------------------
+A single 0.42/20 um pull-up at full gate drive was stronger than its detector,
+so the start-up device stayed on and took 0.6 uA from the loop. Two pull-ups in
+series and a full copy of the core device as detector leave it at 1 pA.
+
+4.2 Supply sensitivity of the reference
+---------------------------------------
+Near weak inversion nfet_01v8 shows gds/Id of about 0.15/V, and the reference
+moved 1.4% per 100 mV of supply, so the supply ramp case took 9.4 us. NMOS
+cascodes on both core branches cut it to 0.4% per 100 mV.
+
+4.3 vref and offset sinks 9% high
+---------------------------------
+After the core was cascoded, the sinks of vref and of the offset replica sat
+at 0.78 V against 0.2 V for the core device. They are cascoded from the same
+gate.
+
+4.4 vgf replica node settling from vdd
+--------------------------------------
+16 nA into the units' own gate capacitance slews for hundreds of microseconds.
+The replica node starts low, the units are isolated asleep, and a 2.5 uA
+follower drives vgf down from vdd.
+
+5. Benches
+==========
+
+5.1 Test charge of the wrong sign
+---------------------------------
+A rising step on the test input pushes charge into ``in``, the opposite of the
+electrons collected, and the function bench saw a rising pulse. The test
+benches step the source down, and the measurement counts only the charge
+within 100 ns of a falling step of the source, because the input node settling
+during a wake also moves charge through Ct.
+
+5.2 Loop gain of the Sallen-Key loop
+------------------------------------
+Opened at the amplifier's inverting input, the Sallen-Key loop still holds the
+filter's positive feedback, so its phase started near +80 degrees and its
+margin read 436 degrees. The loop is opened at the amplifier's output, where
+both feedback paths are seen together, and reads 85 degrees at tt.
+
+5.3 Current term of the double injection
+----------------------------------------
+The first loop measurement took the current loop gain with the wrong sign. Its
+test had an amplifier input that drew no current, so the error did not show.
+The test circuit now loads the amplifier input, and the formula follows the
+derivation in benches/measure.py.
+
+5.4 Start-up figure from a coarse tolerance
+-------------------------------------------
+The start-up bench read false start times of 3 us and 10 us, because the
+default tolerance let the mirror current step by 1.5% between samples. It runs
+with reltol = 1e-4 and Gear integration.
