@@ -12,7 +12,7 @@
 Vdd        vdd   0 {vdd}
 Vlogic     vdd_l 0 {vdd}
 Xpixel     in 0 pixel ileak=10p
-Xstimulus  clk rst_n en 0 wake_stimulus twake=1u tsleep=30u
+Xstimulus  clk rst_n en 0 wake_stimulus twake=1u tsleep=18u
 Xsequencer clk rst_n en hold_i bias_en_i code0_i code1_i code2_i ready vdd_l 0 seq
 Xchannel   in test out hold_i bias_en_i code0_i code1_i code2_i vdd 0 channel
 Rtest      test 0 50
@@ -21,14 +21,19 @@ Cready     ready 0 5f
 
 .control
 save vdd vdd#branch vlogic#branch ready hold_i bias_en_i
-tran 20n 40u
+* The kit's flops lose their state between coarse time steps under the
+* default truncation-error tolerance (trtol of 7), so it is tightened to 1 as
+* XSPICE benches get it.
+option trtol=1
+tran 5n 25u
 
-* Awake from 25 us and asleep from 35 us, with the clock running throughout
-meas tran supply   avg v(vdd)    from=25u to=30u
-meas tran i_active avg i(vdd)    from=25u to=30u
-meas tran l_active avg i(vlogic) from=25u to=30u
-meas tran i_asleep avg i(vdd)    from=35u to=40u
-meas tran l_asleep avg i(vlogic) from=35u to=40u
+* Awake from 15 us, after hold opens, and asleep from 21 us, with the clock
+* running throughout
+meas tran supply   avg v(vdd)    from=15u to=18u
+meas tran i_active avg i(vdd)    from=15u to=18u
+meas tran l_active avg i(vlogic) from=15u to=18u
+meas tran i_asleep avg i(vdd)    from=21u to=25u
+meas tran l_asleep avg i(vlogic) from=21u to=25u
 
 let p_active_mw       = -1e3 * supply * (i_active + l_active)
 let i_sleep_ua        = -1e6 * (i_asleep + l_asleep)
@@ -38,10 +43,10 @@ let i_active_logic_ua = -1e6 * l_active
 
 * Each figure stands only if the sequencer held its state over its window:
 * bias on and hold open while awake, bias off and hold closed asleep.
-meas tran bias_awake avg v(bias_en_i) from=25u to=30u
-meas tran hold_awake avg v(hold_i)    from=25u to=30u
-meas tran bias_sleep avg v(bias_en_i) from=35u to=40u
-meas tran hold_sleep avg v(hold_i)    from=35u to=40u
+meas tran bias_awake avg v(bias_en_i) from=15u to=18u
+meas tran hold_awake avg v(hold_i)    from=15u to=18u
+meas tran bias_sleep avg v(bias_en_i) from=21u to=25u
+meas tran hold_sleep avg v(hold_i)    from=21u to=25u
 let high = 0.9 * supply
 let low  = 0.1 * supply
 if bias_awake > high

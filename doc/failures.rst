@@ -165,3 +165,14 @@ derivation in benches/measure.py.
 The start-up bench read false start times of 3 us and 10 us, because the
 default tolerance let the mirror current step by 1.5% between samples. It runs
 with reltol = 1e-4 and Gear integration.
+
+5.5 Sequencer flops losing state in the supply bench
+----------------------------------------------------
+With the synthesised sequencer as kit-cell transistors, flops lost their state
+at falling clock edges and the counter jumped, so hold opened after 2.4 us
+instead of 12 us, at tt and at the slow corner alike. Gate-level simulation of
+the same netlist was correct, and a run with 0.1 ns steps was correct too:
+ngspice's default truncation-error tolerance (trtol of 7) let the latches'
+nodes drift between coarse steps. The supply bench sets trtol to 1, as ngspice
+does by itself for the XSPICE benches, and prints its currents only when the
+sequencer holds the expected state over each window.
