@@ -289,12 +289,11 @@ def function(folder):
             ("tpeak_us", peaking * 1e6), ("ready_us", (raised - enabled) * 1e6)]
 
 
-def settling(time, output, found, limit_mv, limit_pct):
-    """Start of the first test charge from which every later one is settled.
+def charge_results(time, output, found):
+    """(start, baseline, gain) of each test charge, None where no pulse shows.
 
-    The last two charges give the final baseline and gain. A charge is settled
-    when its baseline lies within limit_mv of the final one and its gain
-    within limit_pct. A charge that makes no falling pulse is unsettled.
+    The last three charges must make a pulse, because they give the final
+    values.
     """
     if len(found) < 5:
         raise MeasureError(f"{len(found)} test charges, expected at least 5")
@@ -308,6 +307,17 @@ def settling(time, output, found, limit_mv, limit_pct):
             if index >= len(found) - 3:
                 raise
             results.append((start, None, None))
+    return results
+
+
+def settling(results, limit_mv, limit_pct):
+    """Start of the first test charge from which every later one is settled,
+    with the final baseline and gain.
+
+    The last two charges give the final baseline and gain. A charge is settled
+    when its baseline lies within limit_mv of the final one and its gain
+    within limit_pct. A charge that makes no falling pulse is unsettled.
+    """
     final_baseline = (results[-1][1] + results[-2][1]) / 2
     final_gain = (results[-1][2] + results[-2][2]) / 2
     settled = None
@@ -318,20 +328,28 @@ def settling(time, output, found, limit_mv, limit_pct):
         settled = start
     if settled is None:
         raise MeasureError("the channel is not settled three charges before the end")
-    return settled
+    return settled, final_baseline, final_gain
 
 
 def wake(folder):
-    """Enable to a settled channel, and how that compares with ready."""
+    """Enable to a settled channel, how that compares with ready, and how far
+    baseline and gain still move after ready."""
     time, (output, source, drop, ready, enable) = read_wrdata(os.path.join(folder, "wave.txt"), 5)
-    found = test_steps(time, source, drop)
-    settled = settling(time, output, found, limit_mv=10, limit_pct=2)
+    results = charge_results(time, output, test_steps(time, source, drop))
+    settled, final_baseline, final_gain = settling(results, limit_mv=10, limit_pct=2)
     enabled = rising_edge(time, enable)
     raised = rising_edge(time, ready, after=enabled)
+    after = [(baseline, gain) for start, baseline, gain in results[:-2] if start >= raised]
+    if not after or any(baseline is None for baseline, _ in after):
+        raise MeasureError("no settled test charge between ready and the final two")
+    drift_mv = max(abs(baseline - final_baseline) for baseline, _ in after) * 1e3
+    drift_pct = max(abs(gain / final_gain - 1) for _, gain in after) * 100
     return [("wake_us", (max(settled, raised) - enabled) * 1e6),
             ("settle_us", (settled - enabled) * 1e6),
             ("ready_us", (raised - enabled) * 1e6),
-            ("ready_early_us", max(0.0, settled - raised) * 1e6)]
+            ("ready_early_us", max(0.0, settled - raised) * 1e6),
+            ("drift_mv", drift_mv),
+            ("drift_pct", drift_pct)]
 
 
 def noise_totals(path):

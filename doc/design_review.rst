@@ -129,7 +129,9 @@ the project's own configuration, or as an entry of signoff/pending.
        leakage, which with 300 mV of dV comes after 50 us
      - vgf sets dV to 140 mV at 2 nA, so out1 reaches its level about 20 us
        after hold opens
-     - wake, and wake_mismatch (5 mismatch samples at every corner)
+     - wake, wake_drift_baseline (at most 10 mV) and wake_drift_gain (at
+       most 2%), over 5 mismatch samples at every corner, for every charge
+       from ready to the end of the run
    * - S2
      - a 2 nA charge injected before Mf carries the leakage hides the
        copies' ratio error

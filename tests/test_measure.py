@@ -239,16 +239,27 @@ def test_wake_finds_the_first_settled_charge_either_way(tmp_path):
         assert result["ready_us"][0] == pytest.approx(29.0, abs=0.05)
         assert result["wake_us"][0] == pytest.approx(34.0, abs=0.05)
         assert result["ready_early_us"][0] == pytest.approx(5.0, abs=0.05)
+        # after ready, the charge at 35 us is still 1% off the final gain
+        assert result["drift_pct"][0] == pytest.approx(1.0, abs=0.02)
+        assert result["drift_mv"][0] == pytest.approx(0.0, abs=0.01)
 
 
 def test_wake_baseline_step_delays_the_settled_charge(tmp_path):
-    gains = [1.0] * 8
-    shifts = [0.0, 0.0, 0.0, 0.0, -0.015, 0.0, 0.0, 0.0]
-    write_steps(tmp_path, wake_events(gains, shifts), 85e-6, [logic_edge(60e-6), logic_edge(1e-6)])
+    gains = [1.0] * 10
+    shifts = [0.0, 0.0, 0.0, 0.0, -0.015, 0.0, 0.0, 0.004, 0.0, 0.0]
+    write_steps(tmp_path, wake_events(gains, shifts), 105e-6, [logic_edge(60e-6), logic_edge(1e-6)])
     result = figures(measure.wake(tmp_path))
     assert result["settle_us"][0] == pytest.approx(44.0, abs=0.05)
     assert result["wake_us"][0] == pytest.approx(59.0, abs=0.05)
     assert result["ready_early_us"][0] == 0.0
+    # the 4 mV step at 75 us leaves the charge at 65 us, after ready, 4 mV off
+    assert result["drift_mv"][0] == pytest.approx(4.0, abs=0.01)
+
+
+def test_wake_without_a_charge_after_ready_fails(tmp_path):
+    write_steps(tmp_path, wake_events([1.0] * 8, [0.0] * 8), 85e-6, [logic_edge(70e-6), logic_edge(1e-6)])
+    with pytest.raises(measure.MeasureError):
+        measure.wake(tmp_path)
 
 
 def test_wake_unsettled_to_the_end_fails(tmp_path):
