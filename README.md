@@ -61,11 +61,44 @@ The macro has the following ports.
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/mudex.toml` on the schematic
-(no block is drawn yet), at the five corners of the specification. A row that
-is not met stands in signoff/pending with its reason.
+No block is drawn yet, so the rows are judged on the schematic at the five
+corners of the specification. A row that is not met stands in signoff/pending
+with its reason, and so does every part not built yet.
 
-RESULTS_TABLE
+Each figure below is the worst over the five corners (and over the mismatch
+samples where a row has them), as the CI run of `signoff run
+signoff/mudex.toml` printed it. Every figure comes from the schematic.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_tt: whole channel woken by its sequencer, peak for 4 fC through Ct | 64 to 96 mV | 76.7 mV | tt | met |
+| function: the same at every corner | 64 to 96 mV | 74.8 mV | ff_hot | met |
+| gain: best-fit slope from 0.2 to 8 fC | 16 to 24 mV/fC | 17.0 (17.0 to 22.0) mV/fC | ss_hot, 10 pA | met |
+| peaking: 5% to peak | 1.5 to 2.5 us | 2.53 (1.51 to 2.53) us | ss_hot, 2 nA | missed, code held at 3 until the tuning is built |
+| inl: 0.2 to 8 fC | at most 1% | 0.26% | ff_hot, 10 pA | met (stretch 0.3% met) |
+| enc: 5 pF, 10 pA, .noise estimate | at most 200 e | 185 e | ss_hot | met (stretch 120 e missed) |
+| leak_gain: 10 pA to 2 nA, 10 mismatch samples | at most 5% | 3.6% | ff_hot | met |
+| leak_baseline: 10 pA to 2 nA | at most 200 mV | 164 mV | ss_hot | met |
+| wake: enable to settled, 2 nA | at most 50 us | 40.3 us | every corner, set by ready | met |
+| power: active | at most 1.7 mW | 1.28 mW | tt | met |
+| sleep: supply current asleep at 70 C | at most 2 uA | 0.71 uA | ff_hot | met |
+| stability_csa: 5 pF, hold open at 10 pA and 2 nA, hold closed | at least 60 deg | 115 deg | ff_hot | met |
+| stability_integrator | at least 60 deg | 103 deg | ss_hot | met |
+| stability_shaper | at least 60 deg | 84.7 deg | ff_hot | met |
+| startup: enable or supply ramp to 1% of final | at most 10 us | 9.06 us | ss_cold | met |
+| model, logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | | | not built yet |
+
+The project adds rows of its own, all met in the same run.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| stability_reference: shaper reference buffer | at least 60 deg | 69.0 deg | ff_hot |
+| stability_vgf: bias vgf buffer | at least 60 deg | 89.1 deg | ss_hot |
+| leak_settled: share of 2 nA that Mf carries when the charge arrives | at least 99% | 99.8% | ss_hot |
+| leak_baseline_mismatch: 10 samples at every corner | at most 200 mV | 173 mV | ss_hot |
+| wake_drift_baseline: after ready, 5 samples at every corner | at most 10 mV | 1.96 mV | ss_hot |
+| wake_drift_gain: after ready, 5 samples at every corner | at most 2% | 1.09% | ss_hot |
+| wake_ready: ready before the channel has settled | at most 0 us | 0 us | every corner |
 
 ## 4. Use
 
