@@ -57,6 +57,43 @@ class MeasureError(Exception):
 # -----------------------------------------------------------------------------
 # Reading
 # -----------------------------------------------------------------------------
+def read_wrdata_columns(path, columns, width):
+    """Scale and `columns` vectors from an ngspice wrdata file.
+
+    wrdata writes each vector as its scale followed by its value, or by its
+    real and imaginary parts, so a vector takes `width` columns and returns
+    `width` - 1 lists.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    scale, values = [], [[[] for _ in range(width - 1)] for _ in range(columns)]
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != width * columns:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {width * columns}")
+            try:
+                numbers = [float(field) for field in fields]
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+            if any(not math.isfinite(value) for value in numbers):
+                raise MeasureError(f"{path}:{number}: not a finite number")
+            scale.append(numbers[0])
+            for index in range(columns):
+                for part in range(width - 1):
+                    values[index][part].append(numbers[width * index + 1 + part])
+    if len(scale) < 10:
+        raise MeasureError(f"{path}: only {len(scale)} points")
+    return scale, values
+
+
+def read_complex(path, columns):
+    """Frequency and `columns` complex vectors from an ngspice wrdata file."""
+    frequency, values = read_wrdata_columns(path, columns, 3)
+    return frequency, [[complex(re, im) for re, im in zip(*pair)] for pair in values]
+
 
 def read_wrdata(path, columns):
     """Time and `columns` value vectors from an ngspice wrdata file."""
@@ -123,7 +160,7 @@ def pulses(time, stimulus, siemens):
     return result
 
 
-def test_steps(time, source, drop):
+def step_charges(time, source, drop):
     """(start, stop, charge in fC) of each falling step of the test source.
 
     A falling step draws charge out of the input through Ct, as the electrons
@@ -278,7 +315,7 @@ def rising_edge(time, signal, after=None):
 def function(folder):
     """Peak of the one test charge after the wake, and when ready rose."""
     time, (output, source, drop, ready, enable) = read_wrdata(os.path.join(folder, "wave.txt"), 5)
-    found = test_steps(time, source, drop)
+    found = step_charges(time, source, drop)
     if len(found) != 1:
         raise MeasureError(f"{len(found)} test charges, expected 1")
     start, _, charge = found[0]
@@ -335,7 +372,7 @@ def wake(folder):
     """Enable to a settled channel, how that compares with ready, and how far
     baseline and gain still move after ready."""
     time, (output, source, drop, ready, enable) = read_wrdata(os.path.join(folder, "wave.txt"), 5)
-    results = charge_results(time, output, test_steps(time, source, drop))
+    results = charge_results(time, output, step_charges(time, source, drop))
     settled, final_baseline, final_gain = settling(results, limit_mv=10, limit_pct=2)
     enabled = rising_edge(time, enable)
     raised = rising_edge(time, ready, after=enabled)
@@ -416,39 +453,6 @@ def noise(folder):
     for key in sorted(groups, key=groups.get, reverse=True)[:NOISE_SOURCES]:
         print(f"noise source {key}: {groups[key] / volts_per_electron:.1f} e")
     return figures
-
-
-def read_complex(path, columns):
-    """Frequency and `columns` complex vectors from an ngspice wrdata file."""
-    frequency, values = read_wrdata_columns(path, columns, 3)
-    return frequency, [[complex(re, im) for re, im in zip(*pair)] for pair in values]
-
-
-def read_wrdata_columns(path, columns, width):
-    """Like read_wrdata, for vectors written as `width` columns each."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no waveform file {path}")
-    scale, values = [], [[[] for _ in range(width - 1)] for _ in range(columns)]
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != width * columns:
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {width * columns}")
-            try:
-                numbers = [float(field) for field in fields]
-            except ValueError as error:
-                raise MeasureError(f"{path}:{number}: {error}") from None
-            if any(not math.isfinite(value) for value in numbers):
-                raise MeasureError(f"{path}:{number}: not a finite number")
-            scale.append(numbers[0])
-            for index in range(columns):
-                for part in range(width - 1):
-                    values[index][part].append(numbers[width * index + 1 + part])
-    if len(scale) < 10:
-        raise MeasureError(f"{path}: only {len(scale)} points")
-    return scale, values
 
 
 def loop_gain(forward, ret, injected):

@@ -38,6 +38,7 @@ module seq #(
     logic [1:0]             sync;
     state_t                 state;
     logic [COUNT_WIDTH-1:0] count;
+    logic [COUNT_WIDTH-1:0] last;
 
     // ------------------------------------------------------------------------
     // Clock gate and synchroniser
@@ -63,6 +64,8 @@ module seq #(
     // Wake sequence
     // ------------------------------------------------------------------------
 
+    assign last = (state == HOLD) ? HOLD_LAST : READY_LAST;
+
     always_ff @(posedge gated_clk or posedge awake_n) begin
         if (awake_n) begin
             state <= SLEEP;
@@ -73,17 +76,10 @@ module seq #(
                     count <= '0;
                     if (sync[1]) state <= HOLD;
                 end
-                HOLD: begin
-                    if (count == HOLD_LAST) begin
-                        state <= SETTLE;
-                        count <= '0;
-                    end else begin
-                        count <= count + 1'b1;
-                    end
-                end
-                SETTLE: begin
-                    if (count == READY_LAST) begin
-                        state <= READY;
+                HOLD, SETTLE: begin
+                    if (count == last) begin
+                        if (state == HOLD) state <= SETTLE;
+                        else               state <= READY;
                         count <= '0;
                     end else begin
                         count <= count + 1'b1;
@@ -108,9 +104,9 @@ module seq #(
             bias_en <= 1'b0;
             ready   <= 1'b0;
         end else begin
-            hold    <= (state == SLEEP) || (state == HOLD && count != HOLD_LAST);
+            hold    <= (state == SLEEP) || (state == HOLD && count != last);
             bias_en <= (state != SLEEP) || sync[1];
-            ready   <= (state == READY) || (state == SETTLE && count == READY_LAST);
+            ready   <= (state == READY) || (state == SETTLE && count == last);
         end
     end
 
