@@ -57,6 +57,7 @@ class MeasureError(Exception):
 # -----------------------------------------------------------------------------
 # Reading
 # -----------------------------------------------------------------------------
+
 def read_wrdata_columns(path, columns, width):
     """Scale and `columns` vectors from an ngspice wrdata file.
 
@@ -296,8 +297,10 @@ def leak(folder):
 
 
 def rising_edge(time, signal, after=None):
-    """First instant after `after` at which a logic signal rises through half
-    its highest level, from below a quarter of it."""
+    """First instant at which a logic signal rises through half its highest
+    level. With `after`, the signal must first fall below a quarter of that
+    level after that instant, so that an unknown level near half the supply
+    at the start is not taken for the edge."""
     level = max(signal) / 2
     if level <= 0:
         raise MeasureError("a logic signal never rises")
