@@ -27,7 +27,7 @@ OP_CELLS_bias   := cells/bias.sp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup rtl synth op function unit test clean
+.PHONY: all setup rtl synth op function unit test crossings clean
 
 all: rtl synth
 
@@ -102,6 +102,11 @@ test: all unit
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# The crossings of the specification's ranges, outside CI. The figures are
+# recorded in doc/crossings.rst.
+crossings: all
+	$(SIGNOFF) run crossings/crossings.toml
 
 clean:
 	rm -rf $(BUILD)

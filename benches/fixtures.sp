@@ -21,26 +21,35 @@ Dleak  vss in leakage
 * Static controls
 * -----------------------------------------------------------------------------
 
-* Awake with the code at its centre (3) and hold open, or closed with hold=1,
-* each level through the 1 kOhm output of a driving gate.
-.subckt awake hold_i bias_en_i code0_i code1_i code2_i vdd vss hold=0
-Vhold  hold_level vss  {hold*vdd}
-Rhold  hold_i    hold_level 1k
-Rbias  bias_en_i vdd   1k
-Rcode0 code0_i   vdd   1k
-Rcode1 code1_i   vdd   1k
-Rcode2 code2_i   vss   1k
+* Awake with hold open, or closed with hold=1, and the replica idle, each
+* level through the 1 kOhm output of a driving gate.
+.subckt awake hold_i bias_en_i tune_i vdd vss hold=0
+Vhold  hold_level vss {hold*vdd}
+Rhold  hold_i     hold_level 1k
+Rbias  bias_en_i  vdd        1k
+Rtune  tune_i     vss        1k
 .ends awake
+
+* Code levels of a static deck, code 3 (the centre) unless given
+.subckt code_levels code0_i code1_i code2_i vdd vss code=3
+Vcode0 code0_level vss {vdd * (code - 2 * floor(code / 2))}
+Vcode1 code1_level vss {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+Vcode2 code2_level vss {vdd * floor(code / 4)}
+Rcode0 code0_i     code0_level 1k
+Rcode1 code1_i     code1_level 1k
+Rcode2 code2_i     code2_level 1k
+.ends code_levels
 
 * -----------------------------------------------------------------------------
 * Wake stimulus
 * -----------------------------------------------------------------------------
 
-* 10 MHz clock from the start. A reset pulse with en high puts every flop in
-* its sleep state, en falls with it, rises again at twake and falls for good
-* at tsleep. Each signal has 2 ns edges behind 50 ohm.
-.subckt wake_stimulus clk rst_n en vss twake=1u tsleep=1
-Vclk   clk_s   vss pulse(0 {vdd} 50n 2n 2n 48n 100n)
+* 10 MHz clock from the start, for a number of cycles. A reset pulse with en
+* high puts every flop in its sleep state, en falls with it, rises again at
+* twake and falls for good at tsleep. Each signal has 2 ns edges behind
+* 50 ohm.
+.subckt wake_stimulus clk rst_n en vss twake=1u tsleep=1 cycles=100000
+Vclk   clk_s   vss pulse(0 {vdd} 50n 2n 2n 48n 100n {cycles})
 Vrst   rst_s   vss pwl(0 {vdd} 20n {vdd} 22n 0 200n 0 202n {vdd})
 Ven    en_s    vss pwl(0 {vdd} 20n {vdd} 22n 0 {twake} 0 {twake+2n} {vdd} {tsleep} {vdd} {tsleep+2n} 0)
 Rclk   clk_s   clk   50

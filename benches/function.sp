@@ -10,8 +10,8 @@
 Vdd        vdd 0 {vdd}
 Xpixel     in 0 pixel ileak=10p
 Xstimulus  clk rst_n en 0 wake_stimulus twake=1u
-Xsequencer clk rst_n en hold_i bias_en_i code0_i code1_i code2_i ready vdd 0 sequencer
-Xchannel   in test out hold_i bias_en_i code0_i code1_i code2_i vdd 0 channel
+Xsequencer clk rst_n en tuned hold_i bias_en_i tune_i code0_i code1_i code2_i ready vdd 0 sequencer
+Xchannel   in test out hold_i bias_en_i tune_i code0_i code1_i code2_i tuned vdd 0 channel
 Cload      out 0 2p
 
 * -----------------------------------------------------------------------------
@@ -24,10 +24,17 @@ Vtest test_source 0 pwl(0 0 45u 0 45.005u -13.333m)
 Rtest test_source test 50
 
 .control
-save out test_source test ready en
+save out test_source test ready en code0_i code1_i code2_i
 tran 5n 55u
 let test_drop = v(test) - v(test_source)
 wrdata wave.txt v(out) v(test_source) test_drop v(ready) v(en)
+
+* code found by the wake's tuning
+meas tran bit0 find v(code0_i) at=55u
+meas tran bit1 find v(code1_i) at=55u
+meas tran bit2 find v(code2_i) at=55u
+let code = (bit0 gt 0.9) + 2 * (bit1 gt 0.9) + 4 * (bit2 gt 0.9)
+echo "code = $&code"
 .endc
 
 .end

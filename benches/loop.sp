@@ -17,8 +17,9 @@ Vdd vdd 0 {vdd}
 .subckt opened in in_amp sum sum_amp sko sko_amp ref ref_amp vgf vgf_amp vdd vss
 + ileak=10p hold=0
 Xpixel   in vss pixel ileak={ileak}
-Xlevels  hold_i bias_en_i code0_i code1_i code2_i vdd vss awake hold={hold}
-Xchannel in test out hold_i bias_en_i code0_i code1_i code2_i
+Xlevels  hold_i bias_en_i tune_i vdd vss awake hold={hold}
+Xcode    code0_i code1_i code2_i vdd vss code_levels
+Xchannel in test out hold_i bias_en_i tune_i code0_i code1_i code2_i tuned
 +        in_amp sum sum_amp sko sko_amp ref ref_amp vgf vgf_amp vdd vss channel_open
 Rtest    test vss 50
 Cload    out vss 2p

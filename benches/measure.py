@@ -48,6 +48,10 @@ LOOPS = ["csa", "csa", "csa", "int", "sk", "ref", "vgf"]
 ELECTRON_FC = 1.602176634e-4
 # Sources listed by the noise bench, largest first
 NOISE_SOURCES = 8
+# Supply current of the awake channel at the typical corner. An ENC taken
+# from an operating point that draws less than half of it comes from a
+# channel that is not awake, and is refused.
+ACTIVE_SUPPLY_UA = 700
 
 
 class MeasureError(Exception):
@@ -441,9 +445,34 @@ def noise_groups(devices):
     return {key: math.sqrt(value) for key, value in groups.items()}
 
 
+def printed_value(path, name):
+    """The one value that a deck printed as "name = number" in its log."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no simulator log {path}")
+    found = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split("=")
+            if len(fields) == 2 and fields[0].strip() == name:
+                try:
+                    found.append(float(fields[1]))
+                except ValueError:
+                    raise MeasureError(f"{path}: unreadable line {line.strip()}") from None
+    if len(found) != 1 or not math.isfinite(found[0]):
+        raise MeasureError(f"{path}: {len(found)} readable values of {name}, expected 1")
+    return found[0]
+
+
 def noise(folder):
-    """ENC from the integrated output noise and the peak of 1 fC."""
-    total, devices = noise_totals(os.path.join(folder, "run.log"))
+    """ENC from the integrated output noise and the peak of 1 fC, refused
+    where the operating point of the noise analysis draws less than half the
+    active supply current."""
+    log = os.path.join(folder, "run.log")
+    supply = printed_value(log, "noise_supply_ua")
+    if supply < ACTIVE_SUPPLY_UA / 2:
+        raise MeasureError(f"the noise operating point draws {supply:.3g} uA, under half the active "
+                           f"{ACTIVE_SUPPLY_UA} uA, so the channel is not awake")
+    total, devices = noise_totals(log)
     time, (output, stimulus) = read_wrdata(os.path.join(folder, "wave.txt"), 2)
     found = pulses(time, stimulus, PIXEL_SIEMENS)
     if len(found) != 1:
@@ -451,7 +480,7 @@ def noise(folder):
     start, _, charge = found[0]
     _, amplitude, _ = shaped_pulse(time, output, start, time[-1])
     volts_per_electron = amplitude / charge * ELECTRON_FC
-    figures = [("enc_e", total / volts_per_electron)]
+    figures = [("enc_e", total / volts_per_electron), ("noise_supply_ua", supply)]
     groups = noise_groups(devices)
     for key in sorted(groups, key=groups.get, reverse=True)[:NOISE_SOURCES]:
         print(f"noise source {key}: {groups[key] / volts_per_electron:.1f} e")

@@ -13,8 +13,8 @@ Vdd        vdd   0 {vdd}
 Vlogic     vdd_l 0 {vdd}
 Xpixel     in 0 pixel ileak=10p
 Xstimulus  clk rst_n en 0 wake_stimulus twake=1u tsleep=18u
-Xsequencer clk rst_n en hold_i bias_en_i code0_i code1_i code2_i ready vdd_l 0 seq
-Xchannel   in test out hold_i bias_en_i code0_i code1_i code2_i vdd 0 channel
+Xsequencer clk rst_n en tuned hold_i bias_en_i tune_i code0_i code1_i code2_i ready vdd_l 0 seq
+Xchannel   in test out hold_i bias_en_i tune_i code0_i code1_i code2_i tuned vdd 0 channel
 Rtest      test 0 50
 Cload      out 0 2p
 Cready     ready 0 5f

@@ -3,7 +3,7 @@
 * bias.sp  Beta-multiplier bias, reference lines, start-up
 *------------------------------------------------------------------------------
 
-.subckt bias bias_en bias_en_n ib_csa ib_int ib_sk ib_buf vref vgf vgf_amp vdd vss
+.subckt bias bias_en bias_en_n ib_csa ib_int ib_sk ib_buf ib_tune vref vgf vgf_amp vdd vss
 
 *------------------------------------------------------------------------------
 * Beta multiplier
@@ -29,6 +29,7 @@ XMoc  ib_csa   pgate     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8       l=4 
 XMoi  ib_int   pgate     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8       l=4       ad=2.32   as=2.32   pd=16.58  ps=16.58  $ copy of XMp3, 1:1
 XMos  ib_sk    pgate     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8       l=4       ad=2.32   as=2.32   pd=16.58  ps=16.58  $ copy of XMp3, 1:1
 XMob  ib_buf   pgate     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8       l=4       ad=2.32   as=2.32   pd=16.58  ps=16.58  $ copy of XMp3, 1:1
+XMot  ib_tune  pgate     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8       l=4       ad=2.32   as=2.32   pd=16.58  ps=16.58  $ copy of XMp3, 1:1
 
 *------------------------------------------------------------------------------
 * vref replica
@@ -111,6 +112,7 @@ XEoc  ib_csa   bias_en_n vss     vss  sky130_fd_pr__nfet_01v8     w=1       l=0.
 XEoi  ib_int   bias_en_n vss     vss  sky130_fd_pr__nfet_01v8     w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XEos  ib_sk    bias_en_n vss     vss  sky130_fd_pr__nfet_01v8     w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XEob  ib_buf   bias_en_n vss     vss  sky130_fd_pr__nfet_01v8     w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XEot  ib_tune  bias_en_n vss     vss  sky130_fd_pr__nfet_01v8     w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 *------------------------------------------------------------------------------
 * Start-up

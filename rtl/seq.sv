@@ -9,13 +9,21 @@ module seq #(
     // ready follows the release of hold by 28 us, after the channel has
     // settled at 2 nA at every corner of the wake bench (35 us from en).
     parameter int unsigned READY_CYCLES = 280,
+    // The replica is released this many cycles into hold, once the bias has
+    // started. It crosses its threshold TUNE_NOMINAL cycles later at the
+    // typical corner, and the synchroniser adds TUNE_LATENCY to the count.
+    parameter int unsigned TUNE_START   = 20,
+    parameter int unsigned TUNE_NOMINAL = 62,
+    parameter int unsigned TUNE_LATENCY = 2,
     parameter logic [2:0]  CODE_CENTRE  = 3'd3
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       tuned,
     output logic       hold,
     output logic       bias_en,
+    output logic       tune,
     output logic [2:0] code,
     output logic       ready
 );
@@ -39,6 +47,11 @@ module seq #(
     state_t                 state;
     logic [COUNT_WIDTH-1:0] count;
     logic [COUNT_WIDTH-1:0] last;
+    logic [1:0]             tuned_sync;
+    logic [COUNT_WIDTH-1:0] tune_count;
+    logic                   tune_done;
+    logic                   code_load;
+    logic [2:0]             code_next;
 
     // ------------------------------------------------------------------------
     // Clock gate and synchroniser
@@ -110,6 +123,57 @@ module seq #(
         end
     end
 
-    assign code = CODE_CENTRE;
+    // ------------------------------------------------------------------------
+    // Time-constant tuning
+    // ------------------------------------------------------------------------
+
+    // Code k puts (0.76 + 0.08 k) R_nom in each tapped resistor, so it takes
+    // the RC factor (count / TUNE_NOMINAL) back to within half a step of 1.
+    // Bound k is the largest count for which code k or more is right.
+    function automatic logic [2:0] code_for(input logic [COUNT_WIDTH-1:0] cycles);
+        code_for = 3'd0;
+        for (int k = 1; k <= 7; k++) begin
+            if (cycles <= TUNE_LATENCY + (TUNE_NOMINAL * 100) / (72 + 8 * k)) code_for = code_for + 3'd1;
+        end
+    endfunction
+
+    always_ff @(posedge gated_clk or posedge awake_n) begin
+        if (awake_n) begin
+            tuned_sync <= 2'b00;
+            tune       <= 1'b0;
+            tune_count <= '0;
+            tune_done  <= 1'b0;
+            code_load  <= 1'b0;
+            code_next  <= CODE_CENTRE;
+        end else begin
+            tuned_sync <= {tuned_sync[0], tuned};
+            code_load  <= 1'b0;
+            if (tune) tune_count <= tune_count + 1'b1;
+
+            // A replica that never trips is the slowest RC, so it takes code 0.
+            if (state == HOLD && !tune_done) begin
+                if (tune && tuned_sync[1]) begin
+                    tune      <= 1'b0;
+                    tune_done <= 1'b1;
+                    code_load <= 1'b1;
+                    code_next <= code_for(tune_count);
+                end else if (count == HOLD_LAST) begin
+                    tune      <= 1'b0;
+                    tune_done <= 1'b1;
+                    code_load <= 1'b1;
+                    code_next <= 3'd0;
+                end else if (count == TUNE_START) begin
+                    tune <= 1'b1;
+                end
+            end
+        end
+    end
+
+    // The code survives sleep, so that the channel wakes at its last code,
+    // and only rst_n returns it to the centre.
+    always_ff @(posedge gated_clk or negedge rst_n) begin
+        if (!rst_n)         code <= CODE_CENTRE;
+        else if (code_load) code <= code_next;
+    end
 
 endmodule

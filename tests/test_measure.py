@@ -307,6 +307,7 @@ def test_main_exits_non_zero_on_bad_input(tmp_path, monkeypatch, capsys):
 # -----------------------------------------------------------------------------
 
 NOISE_LOG = """\
+noise_supply_ua = 7.1e+02
 onoise_total = 3.0e-04
 onoise_total_m.xchannel.xcore.xcsa.xinput.msky130_fd_pr__pfet_01v8 = 2.4e-04
 onoise_total_m.xchannel.xcore.xcsa.xinput.msky130_fd_pr__pfet_01v8.1overf = 2.0e-04
@@ -332,6 +333,28 @@ def test_noise_enc_from_total_and_gain(tmp_path, capsys):
 
 def test_noise_without_total_fails(tmp_path):
     (tmp_path / "run.log").write_text(NOISE_LOG.replace("onoise_total = 3.0e-04\n", ""))
+    write_train(tmp_path, [(5e-6, 1.0, 0.020, 2e-6, 0.0)], 15e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.noise(tmp_path)
+
+
+def test_noise_refuses_a_channel_that_is_not_awake(tmp_path):
+    # A bias left off draws tens of microamps; the ENC of such a channel
+    # divides the noise of a dead channel by the gain of a live one.
+    (tmp_path / "run.log").write_text(NOISE_LOG.replace("7.1e+02", "2.0e+01"))
+    write_train(tmp_path, [(5e-6, 1.0, 0.020, 2e-6, 0.0)], 15e-6)
+    with pytest.raises(measure.MeasureError, match="not awake"):
+        measure.noise(tmp_path)
+
+
+def test_noise_reports_the_supply_it_ran_at(tmp_path):
+    (tmp_path / "run.log").write_text(NOISE_LOG.replace("7.1e+02", "3.6e+02"))
+    write_train(tmp_path, [(5e-6, 1.0, 0.020, 2e-6, 0.0)], 15e-6)
+    assert figures(measure.noise(tmp_path))["noise_supply_ua"] == [pytest.approx(360)]
+
+
+def test_noise_without_its_supply_fails(tmp_path):
+    (tmp_path / "run.log").write_text(NOISE_LOG.replace("noise_supply_ua = 7.1e+02\n", ""))
     write_train(tmp_path, [(5e-6, 1.0, 0.020, 2e-6, 0.0)], 15e-6)
     with pytest.raises(measure.MeasureError):
         measure.noise(tmp_path)

@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+# =============================================================================
+# tuned_run.py  Tuning transient, then a deck at the code found
+# =============================================================================
+"""Runs the tuning deck and then one bench deck at the code that it found.
+
+    tuned_run.py DECK BENCH
+
+A command bench of the sign-off tool. Both decks are built from the corner's
+header and netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), the kit cells that
+they instantiate and the project's own includes, and run in $SIGNOFF_DIR.
+The second deck gets `.param code=N` and must not set code itself. The
+figures of BENCH in measure.py are printed after the code.
+
+The co-simulated sequencer cannot start again for a second analysis in one
+ngspice run, so a deck that needs a static operating point at the tuned code
+(.noise) takes it from a separate run.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import measure  # noqa: E402
+
+TUNING_DECK = "benches/tuning.sp"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SPICEINIT = ("set num_threads=1\n"
+             "set ng_nomodcheck\n"
+             "set ngbehavior=hsa\n")
+CODE_LINE = re.compile(r"^code\s*=\s*([0-9.eE+-]+)\s*$", re.MULTILINE)
+
+
+class RunError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Deck assembly
+# -----------------------------------------------------------------------------
+
+def inline(path, root, seen=()):
+    """Text of a project deck with its project includes inlined and $ROOT set."""
+    if path in seen:
+        raise RunError(f"{path} includes itself")
+    full = os.path.join(root, path)
+    try:
+        with open(full) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise RunError(f"cannot read {full}: {error}") from None
+    lines = []
+    for line in text.replace("$ROOT", root).splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and not os.path.isabs(fields[1]):
+            lines.append(inline(fields[1], root, seen + (path,)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def kit_subcircuits(path, text):
+    """The kit's subcircuits that `text` instantiates, as SPICE text."""
+    wanted = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\b", text))
+    found, keep, current = {}, [], None
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise RunError(f"cannot read {path}: {error}") from None
+    with handle:
+        for line in handle:
+            fields = line.split()
+            if current is None and len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] in wanted:
+                current = fields[1]
+            if current is not None:
+                keep.append(line.rstrip("\n"))
+                if fields and fields[0].lower() == ".ends":
+                    found[current] = True
+                    current = None
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise RunError(f"no subcircuit in {path} for {', '.join(missing)}")
+    return "\n".join(keep)
+
+
+def compose(deck, root, header, netlist, kit, params):
+    """A whole deck: title, corner header, netlist, kit cells, parameters, body."""
+    body = inline(deck, root)
+    title, _, rest = body.partition("\n")
+    parts = [title, f".include {header}", f".include {netlist}", kit_subcircuits(kit, rest)]
+    parts += [f".param {name}={value}" for name, value in params.items()]
+    parts.append(rest)
+    return "\n".join(parts) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def run(text, folder, name):
+    """Runs one deck in batch and returns its output."""
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                stdout=output, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        printed = handle.read()
+    if result.returncode != 0 or re.search(r"^Error|\berror:", printed, re.MULTILINE | re.IGNORECASE):
+        raise RunError(f"ngspice failed on {deck}, see {log}")
+    return printed
+
+
+def tuned_code(printed):
+    """The code that the tuning deck printed, a whole number from 0 to 7."""
+    found = CODE_LINE.findall(printed)
+    if len(found) != 1:
+        raise RunError(f"the tuning deck printed {len(found)} codes, expected 1")
+    value = float(found[0])
+    if value != int(value) or not 0 <= value <= 7:
+        raise RunError(f"the tuning deck printed code {found[0]}")
+    return int(value)
+
+
+def main(arguments):
+    if len(arguments) != 2 or arguments[1] not in measure.BENCHES:
+        print("usage: tuned_run.py DECK BENCH", file=sys.stderr)
+        return 2
+    deck, bench = arguments
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"tuned_run: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    root = os.getcwd()
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    try:
+        code = tuned_code(run(compose(TUNING_DECK, root, header, netlist, kit, {}), folder, "tuning"))
+        run(compose(deck, root, header, netlist, kit, {"code": code}), folder, "run")
+        figures = measure.BENCHES[bench](folder)
+    except (RunError, measure.MeasureError) as error:
+        print(f"tuned_run: {error}", file=sys.stderr)
+        return 1
+    print(f"code = {code}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
