@@ -10,6 +10,7 @@ KIT_HD     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY    := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE  := $(KIT_HD)/spice/sky130_fd_sc_hd.spice
 KIT_VLOG   := $(KIT_HD)/verilog
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 BUILD      := build
 SEQ        := $(BUILD)/seq
@@ -27,7 +28,7 @@ OP_CELLS_bias   := cells/bias.sp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup rtl synth op function unit test clean
+.PHONY: all setup rtl synth layout op function unit test clean
 
 all: rtl synth
 
@@ -66,6 +67,18 @@ $(SEQ)/seq.sp: $(SEQ)/seq.json scripts/spice_netlist.py
 
 $(SEQ):
 	mkdir -p $@
+
+# -----------------------------------------------------------------------------
+# Layout of the core
+# -----------------------------------------------------------------------------
+
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(@D)/magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Operating points of every block at every corner

@@ -1,0 +1,732 @@
+# =============================================================================
+# core.tcl  Layout of the MUDEX core in Magic with the kit generators
+# =============================================================================
+
+# -----------------------------------------------------------------------------
+# Device sizes
+# -----------------------------------------------------------------------------
+
+# W is the total width as in the schematic. nf is the number of fingers drawn,
+# which may differ from the schematic because LVS merges parallel fingers.
+#            name          model             W       L      nf
+set sizes {
+             xref_n        nfet_01v8         2       4      4
+             xmirror_p     nfet_01v8         2       4      4
+             xmirror_cp    nfet_01v8         1       4      2
+             xref_p        pfet_01v8         8       2      2
+             xmirror_cn    pfet_01v8         4.4     2      1
+             xdiode_cn     nfet_01v8         0.5     8      1
+             xdiode_cp     pfet_01v8         1       3.5    1
+             xtrickle_n    nfet_01v8         0.5     20     1
+             xreplica_n    pfet_01v8_lvt     20      0.5    4
+             xfilter_n1    pfet_01v8_lvt     0.5     20     1
+             xfilter_n2    pfet_01v8_lvt     0.5     20     1
+             xbypass_nn    nfet_01v8         0.42    0.5    1
+             xbypass_np    pfet_01v8         0.42    0.5    1
+             xcap_n        nfet_01v8         20      20     1
+             xtrickle_p    pfet_01v8         0.5     20     1
+             xreplica_p    nfet_01v8_lvt     10      0.5    2
+             xfilter_p1    nfet_01v8_lvt     0.5     20     1
+             xfilter_p2    nfet_01v8_lvt     0.5     20     1
+             xbypass_pn    nfet_01v8         0.42    0.5    1
+             xbypass_pp    pfet_01v8         0.42    0.5    1
+             xcap_p1       pfet_01v8         20      20     1
+             xcap_p2       pfet_01v8         20      20     1
+             xtrickle_c    nfet_01v8         0.5     20     1
+             xreplica_c    pfet_01v8_lvt     20      0.5    4
+             xfilter_c1    pfet_01v8_lvt     0.5     20     1
+             xfilter_c2    pfet_01v8_lvt     0.5     20     1
+             xbypass_cn    nfet_01v8         0.42    0.5    1
+             xbypass_cp    pfet_01v8         0.42    0.5    1
+             xcap_c        nfet_01v8         20      20     1
+             xsleep_n      nfet_01v8         0.42    1      1
+             xsleep_p      pfet_01v8         0.42    1      1
+             xinput        pfet_01v8         1000    0.5    100
+             xsink         nfet_01v8         404     8      50
+             xcasc_n       nfet_01v8         40      1      8
+             xcasc_p       pfet_01v8         40      0.5    8
+             xload         pfet_01v8         88      2      22
+             xhold_n1      nfet_01v8         0.5     20     1
+             xhold_n2      nfet_01v8         0.5     20     1
+             xhold_p1      pfet_01v8         0.42    20     1
+             xhold_p2      pfet_01v8         0.42    20     1
+             xhold_dummy   nfet_01v8         0.5     13     1
+             xclamp        pfet_01v8         1       1      1
+             reset_unit    pfet_01v8_lvt     2       20     1
+             XSi           nfet_01v8         2       0.15   1
+             XMb1          nfet_01v8         2       8      4
+             XMb2          nfet_01v8         2       8      4
+             XMb3          pfet_01v8         4       1      2
+             XMs           nfet_01v8         0.42    0.15   1
+             XMs2          pfet_01v8         0.42    0.15   1
+             XMt           pfet_01v8         20      1      10
+             XMi1          pfet_01v8_lvt     40      1      8
+             XMi2          pfet_01v8_lvt     40      1      8
+             XMl1          nfet_01v8         12      8      4
+             XMl2          nfet_01v8         12      8      4
+             XMo           nfet_01v8         12      1      3
+             XMp           pfet_01v8         12      1      6
+}
+
+# xsink is drawn with 50 fingers of 8.08 um instead of 202 of 2 um, which
+# keeps it to one row of 415 um. The mirror groups use narrower fingers than
+# the schematic so that each output can be interdigitated with its reference.
+
+# Capacitors (W = L in um) and resistors (total L in um, straight pieces)
+#            name          W/L     pieces
+set passives {
+             cap_unit      12.1    1
+             XCc           22.2    1
+             XRi0          873.6   10
+             XRi1          91.1    1
+             XRi2          183.2   2
+             XRi3          367.3   4
+             XRz           8       1
+}
+
+# -----------------------------------------------------------------------------
+# Drawing rules and pitches (um)
+# -----------------------------------------------------------------------------
+
+set grid        0.005
+set gap         1.4      ;# between footprints, above the 1.27 um well spacing
+set track_pitch 1.0
+set track_width 0.4
+set riser_width 0.26
+set gate_pitch  0.8
+set spine_pitch 1.2
+set spine_width 0.5
+set margin      0.8
+
+# Spine order from left to right. The charge input and the first output sit
+# at opposite ends of the quiet group, with the supplies between them and
+# the control lines.
+set spine_order {
+    in in_amp test vgf ib_csa ib_int vref vdd vss sum sum_amp out2 out1
+    bias_en bias_en_n hold hold_n code0_n code1_n code2_n code0 code1 code2
+}
+set ports {
+    in in_amp test sum sum_amp out2 vref vgf ib_csa ib_int hold hold_n
+    bias_en bias_en_n code0 code1 code2 code0_n code1_n code2_n vdd vss
+}
+
+# -----------------------------------------------------------------------------
+# Helpers
+# -----------------------------------------------------------------------------
+
+proc iu {value} { return [expr {int(round($value * 200.0))}] }
+proc snapped {value} { return [expr {round($value * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Vias are drawn with their metal enclosures. A via on a vertical strip
+# (orient v) takes its wider enclosure above and below, on a horizontal one
+# (orient h) left and right.
+proc via1_at {x y {orient v}} {
+    if {$orient eq "v"} { set dx 0.13; set dy 0.16 } else { set dx 0.16; set dy 0.13 }
+    foreach layer {metal1 metal2} {
+        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+    square via1 $x $y 0.26
+}
+
+proc mcon_at {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square mcon $x $y 0.17
+}
+
+proc via2_at {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    square via2 $x $y 0.28
+    square metal3 $x $y 0.4
+}
+
+proc via3_at {x y} {
+    square metal3 $x $y 0.5
+    square via3 $x $y 0.32
+    square metal4 $x $y 0.5
+}
+
+proc via4_at {x y} {
+    square metal4 $x $y 1.6
+    square via4 $x $y 1.18
+    square metal5 $x $y 1.6
+}
+
+proc lookup {table name} {
+    foreach {key model width length fingers} $table {
+        if {$key eq $name} { return [list $model $width $length $fingers] }
+    }
+    error "no size for $name"
+}
+
+proc passive {name} {
+    global passives
+    foreach {key value pieces} $passives {
+        if {$key eq $name} { return [list $value $pieces] }
+    }
+    error "no size for $name"
+}
+
+# An item is a dict with its footprint (x1 y1 x2 y2) and its terminals, each
+# {x y net layer}, from which a riser runs down to the channel below the row.
+
+# -----------------------------------------------------------------------------
+# Transistors
+# -----------------------------------------------------------------------------
+
+# One generator instance with its own guard ring. columns holds the net of
+# each source or drain column from left to right, gates the net of each
+# finger. Every column drops a metal 2 riser from its middle. Gate net k is
+# gathered on a metal 2 line 0.8 k um above the top poly contacts and leaves
+# on the left. The ring is tied on its right side.
+proc fet {instance model width length fingers columns gates body x y} {
+    global gate_pitch
+    if {[llength $columns] != $fingers + 1 || [llength $gates] != $fingers} {
+        error "$instance: $fingers fingers need [expr {$fingers + 1}] columns and $fingers gates"
+    }
+    set finger [snapped [expr {double($width) / $fingers}]]
+    set gate_nets [lsort -unique $gates]
+    set left [expr {0.6 + $gate_pitch * ([llength $gate_nets] - 1) + 0.4}]
+    box values [iu [expr {$x + $left + 0.265}]] [iu [expr {$y + 0.265}]] \
+        [iu [expr {$x + $left + 0.265}]] [iu [expr {$y + 0.265}]]
+    magic::gencell sky130::sky130_fd_pr__$model $instance w $finger l $length nf $fingers
+    set bbox [box values]
+    foreach {bx1 by1 bx2 by2} $bbox {}
+    set bx1 [expr {$bx1 / 200.0}]; set by1 [expr {$by1 / 200.0}]
+    set bx2 [expr {$bx2 / 200.0}]; set by2 [expr {$by2 / 200.0}]
+    set cx [snapped [expr {($bx1 + $bx2) / 2.0}]]
+    set cy [snapped [expr {($by1 + $by2) / 2.0}]]
+    set pitch [expr {$length + 0.29}]
+    set half [expr {$finger / 2.0}]
+    if {[string match p* $model]} { set pad [expr {$cy + $half + 0.32}] } \
+        else { set pad [expr {$cy + $half + 0.275}] }
+    set terms {}
+
+    # source and drain columns
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set cxi [expr {$cx + ($i - $fingers / 2.0) * $pitch}]
+        via1_at $cxi $cy
+        lappend terms [list $cxi $cy [lindex $columns $i] metal2]
+    }
+
+    # gates
+    set ring_left [expr {$bx1 + 0.18}]
+    set top $by2
+    set k 0
+    foreach net $gate_nets {
+        set line_y [expr {$pad + $gate_pitch * $k}]
+        set riser_x [expr {$ring_left - 0.4 - $gate_pitch * $k}]
+        set last $riser_x
+        for {set i 0} {$i < $fingers} {incr i} {
+            if {[lindex $gates $i] ne $net} continue
+            set gx [expr {$cx + ($i + 0.5 - $fingers / 2.0) * $pitch}]
+            if {$k > 0} {
+                rect metal1 [expr {$gx - 0.13}] [expr {$pad - 0.1}] [expr {$gx + 0.13}] [expr {$line_y + 0.13}]
+            }
+            via1_at $gx $line_y h
+            if {$length < 0.3} {
+                # the kit's lower contact pad of a short gate is below the
+                # minimum metal 1 area, so it is lengthened away from the diffusion
+                set low [expr {2 * $cy - $pad - 0.185}]
+                rect metal1 [expr {$gx - 0.145}] $low [expr {$gx + 0.145}] [expr {$low + 0.3}]
+            }
+            set last $gx
+        }
+        rect metal2 [expr {$riser_x - 0.13}] [expr {$line_y - 0.15}] [expr {$last + 0.13}] [expr {$line_y + 0.15}]
+        lappend terms [list $riser_x $line_y $net metal2]
+        set top [expr {max($top, $line_y + 0.3)}]
+        incr k
+    }
+
+    # body tie on the ring's right side
+    set body_x [expr {$bx2 - 0.18 - 0.085}]
+    mcon_at $body_x $cy
+    via1_at $body_x $cy
+    lappend terms [list $body_x $cy $body metal2]
+
+    set x1 [expr {$ring_left - 0.4 - $gate_pitch * ($k - 1) - 0.3}]
+    return [dict create x1 [expr {min($x1, $bx1)}] y1 $by1 x2 $bx2 y2 $top terms $terms]
+}
+
+# A transistor of the size table with alternating source and drain columns
+proc mos {name instance d g s b x y} {
+    global sizes
+    foreach {model width length fingers} [lookup $sizes $name] {}
+    set columns {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend columns [expr {$i % 2 ? $d : $s}]
+    }
+    set gates [lrepeat $fingers $g]
+    return [fet $instance $model $width $length $fingers $columns $gates $b $x $y]
+}
+
+# Devices of one gate length sharing a diffusion. pattern lists the owner of
+# each drain column, and every drain column serves the two fingers beside it.
+proc group {instance names drains gate_of source body pattern x y} {
+    global sizes
+    set model ""; set length ""; set finger ""
+    set columns [list $source]
+    set gates {}
+    foreach owner $pattern {
+        lappend columns [dict get $drains $owner] $source
+        lappend gates [dict get $gate_of $owner] [dict get $gate_of $owner]
+    }
+    foreach name $names {
+        foreach {m w l f} [lookup $sizes $name] {}
+        set count [llength [lsearch -all $pattern $name]]
+        if {2 * $count != $f} { error "$instance: $name has $f fingers, pattern gives [expr {2 * $count}]" }
+        set each [expr {double($w) / $f}]
+        if {$model eq ""} { set model $m; set length $l; set finger $each }
+        if {$m ne $model || $l != $length || abs($each - $finger) > 1e-6} {
+            error "$instance: $name does not share the group's model, length and finger width"
+        }
+    }
+    set fingers [llength $gates]
+    return [fet $instance $model [expr {$finger * $fingers}] $length $fingers $columns $gates $body $x $y]
+}
+
+# -----------------------------------------------------------------------------
+# Passives
+# -----------------------------------------------------------------------------
+
+# Resistor of equal straight pieces in series, joined at alternate ends
+proc resistor {name instance a b body x y} {
+    foreach {total pieces} [passive $name] {}
+    set piece [snapped [expr {double($total) / $pieces}]]
+    if {$pieces == 1} { set x [expr {$x + 0.8}] }
+    box values [iu [expr {$x + 0.265}]] [iu [expr {$y + 0.265}]] [iu [expr {$x + 0.265}]] [iu [expr {$y + 0.265}]]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $instance l $piece nx $pieces
+    foreach {bx1 by1 bx2 by2} [box values] {}
+    set bx1 [expr {$bx1 / 200.0}]; set by1 [expr {$by1 / 200.0}]
+    set bx2 [expr {$bx2 / 200.0}]; set by2 [expr {$by2 / 200.0}]
+    set cx [snapped [expr {($bx1 + $bx2) / 2.0}]]
+    set cy [snapped [expr {($by1 + $by2) / 2.0}]]
+    set end [expr {$piece / 2.0 + 1.0}]
+    set terms {}
+    for {set i 0} {$i < $pieces - 1} {incr i} {
+        set xa [expr {$cx + ($i - ($pieces - 1) / 2.0) * 0.83}]
+        set side [expr {$i % 2 ? 1 : -1}]
+        rect metal1 [expr {$xa - 0.125}] [expr {$cy + $side * $end - 0.8}] \
+            [expr {$xa + 0.83 + 0.125}] [expr {$cy + $side * $end + 0.8}]
+    }
+    set first [expr {$cx - ($pieces - 1) / 2.0 * 0.83}]
+    set last [expr {$cx + ($pieces - 1) / 2.0 * 0.83}]
+    set last_side [expr {($pieces - 1) % 2 ? -1 : 1}]
+    via1_at $first [expr {$cy + $end}]
+    via1_at $last [expr {$cy - $last_side * $end}]
+    set x1 $bx1
+    if {$pieces == 1} {
+        # A single piece has both ends on one line, so the top end leaves to
+        # the left before it turns down.
+        set x1 [expr {$bx1 - 0.4}]
+        rect metal2 $x1 [expr {$cy + $end - 0.15}] $first [expr {$cy + $end + 0.15}]
+        lappend terms [list [expr {$x1 + 0.13}] [expr {$cy + $end}] $a metal2]
+        set x1 [expr {$x1 - 0.2}]
+    } else {
+        lappend terms [list $first [expr {$cy + $end}] $a metal2]
+    }
+    lappend terms [list $last [expr {$cy - $last_side * $end}] $b metal2]
+    set body_x [expr {$bx2 - 0.18 - 0.085}]
+    mcon_at $body_x $cy
+    via1_at $body_x $cy
+    lappend terms [list $body_x $cy $body metal2]
+    return [dict create x1 $x1 y1 $by1 x2 $bx2 y2 $by2 terms $terms]
+}
+
+# MIM capacitor cell. The top plate leaves on metal 5 at top_x, the bottom
+# plate on metal 2 at bottom_x; both are offsets from the cell's centre.
+proc mim {instance size x y} {
+    box values [iu $x] [iu $y] [iu $x] [iu $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $instance w $size l $size
+    foreach {bx1 by1 bx2 by2} [box values] {}
+    return [list [expr {($bx1 + $bx2) / 400.0}] [expr {($by1 + $by2) / 400.0}]]
+}
+
+# No via2 may sit under the MIM layer, so the bottom plate is reached
+# through a metal 3 tab below the cell. Returns the height of the via.
+proc bottom_tab {x cy size} {
+    set edge [expr {$cy - $size / 2.0 - 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$edge - 0.75}] [expr {$x + 0.2}] [expr {$edge + 0.1}]
+    via2_at $x [expr {$edge - 0.45}]
+    return [expr {$edge - 0.45}]
+}
+
+# Common-centroid array of unit MIMs in a ring of dummies. Each cell of the
+# plan names its top and bottom nets; a dummy has its plates shorted to vss.
+proc mim_array {plan_name x y} {
+    upvar #0 $plan_name plan
+    foreach {size pieces} [passive cap_unit] {}
+    set pitch_x [expr {$size + 3.4}]
+    set pitch_y [expr {$size + 2.9}]
+    set rows [llength $plan]
+    set half [expr {$size / 2.0}]
+    set terms {}
+    set tops {}; set bottoms {}
+    foreach row $plan {
+        foreach cell $row {
+            lappend tops [lindex $cell 0]
+            lappend bottoms [lindex $cell 1]
+        }
+    }
+    set x2 $x
+    set top_y $y
+    for {set r 0} {$r < $rows} {incr r} {
+        set row [lindex $plan [expr {$rows - 1 - $r}]]
+        for {set c 0} {$c < [llength $row]} {incr c} {
+            foreach {top bottom} [lindex $row $c] {}
+            set cell_x [expr {$x + $c * $pitch_x}]
+            set cell_y [expr {$y + $r * $pitch_y}]
+            foreach {cx cy} [mim "cap_${r}_${c}" $size $cell_x $cell_y] {}
+            # top plate centre sits 0.73 um left of the cell's centre
+            set plate [expr {$cx - 0.73}]
+            if {$top eq "dummy"} {
+                rect metal4 [expr {$cx + 4.9}] [expr {$cy - 1.0}] [expr {$cx + 6.7}] [expr {$cy + 1.0}]
+                set lane [lsearch [column_nets $plan $c 1] vss]
+                set bottom_x [expr {$cx - 4.5 + 3.0 * $lane}]
+                set bottom_y [bottom_tab $bottom_x $cy $size]
+                lappend terms [list $bottom_x $bottom_y vss metal2 $c]
+            } else {
+                set lanes_top [column_nets $plan $c 0]
+                set lane [lsearch $lanes_top $top]
+                set top_x [expr {$plate - 4.8 + 3.2 * $lane}]
+                via4_at $top_x $cy
+                lappend terms [list $top_x $cy $top metal5 $c]
+                set lanes_bottom [column_nets $plan $c 1]
+                set lane [lsearch $lanes_bottom $bottom]
+                set bottom_x [expr {$cx - 4.5 + 3.0 * $lane}]
+                set bottom_y [bottom_tab $bottom_x $cy $size]
+                lappend terms [list $bottom_x $bottom_y $bottom metal2 $c]
+            }
+            set x2 [expr {max($x2, $cx + $half + 1.2)}]
+            set top_y [expr {max($top_y, $cy + $half + 0.5)}]
+        }
+    }
+    # Cells of one net in one column share a lane, so only the highest one's
+    # riser is kept and it passes the others' vias on the way down.
+    set merged {}
+    set seen {}
+    foreach term [lsort -real -decreasing -index 1 $terms] {
+        set key "[lindex $term 0]/[lindex $term 3]"
+        if {[dict exists $seen $key]} continue
+        dict set seen $key 1
+        lappend merged [lrange $term 0 3]
+    }
+    return [dict create x1 [expr {$x - 0.5}] y1 [expr {$y - 0.5}] x2 $x2 y2 $top_y terms $merged runs $terms]
+}
+
+# Nets of one column's top plates (side 0) or bottom plates (side 1), dummies
+# excluded, in a fixed order
+proc column_nets {plan column side} {
+    set nets {}
+    foreach row $plan {
+        set cell [lindex $row $column]
+        if {[lindex $cell 0] eq "dummy"} continue
+        lappend nets [lindex $cell $side]
+    }
+    set nets [lsort -unique $nets]
+    if {$side == 1} {
+        set nets [lsort -unique [concat $nets vss]]
+    }
+    return $nets
+}
+
+proc single_mim {name top bottom x y} {
+    foreach {size pieces} [passive $name] {}
+    foreach {cx cy} [mim $name $size $x $y] {}
+    set half [expr {$size / 2.0}]
+    set plate [expr {$cx - 0.73}]
+    via4_at [expr {$plate - 2.0}] $cy
+    set bottom_y [bottom_tab [expr {$cx - 2.0}] $cy $size]
+    set terms [list [list [expr {$plate - 2.0}] $cy $top metal5] [list [expr {$cx - 2.0}] $bottom_y $bottom metal2]]
+    return [dict create x1 [expr {$x - 0.5}] y1 [expr {$y - 0.5}] x2 [expr {$cx + $half + 1.2}] y2 [expr {$cy + $half + 0.5}] terms $terms]
+}
+
+# -----------------------------------------------------------------------------
+# Rows
+# -----------------------------------------------------------------------------
+
+# Rows are listed from the bottom up. Each item is a builder and its arguments,
+# and every row drops its terminals into a channel of metal 3 tracks below it.
+
+proc input_device {x y} {
+    global sizes
+    foreach {model width length fingers} [lookup $sizes xinput] {}
+    set finger [expr {double($width) / $fingers}]
+    # two dummy fingers at each end, gate and both sides at vdd
+    set total [expr {$fingers + 4}]
+    set columns {}
+    for {set i 0} {$i <= $total} {incr i} {
+        if {$i <= 2 || $i >= $total - 2 || $i % 2 == 0} { lappend columns vdd } else { lappend columns fold }
+    }
+    set gates {}
+    for {set i 0} {$i < $total} {incr i} {
+        if {$i < 2 || $i >= $total - 2} { lappend gates vdd } else { lappend gates in_amp }
+    }
+    return [fet xinput $model [expr {$finger * $total}] $length $total $columns $gates vdd $x $y]
+}
+
+proc reset_array {x y} {
+    global gap
+    set units [list {xdummy_left out1 out1}]
+    for {set i 1} {$i <= 10} {incr i} { lappend units [list xcopy$i sum vgf] }
+    lappend units {xfeedback in vgf}
+    for {set i 11} {$i <= 20} {incr i} { lappend units [list xcopy$i sum vgf] }
+    lappend units {xdummy_right out1 out1}
+    set terms {}
+    set start $x
+    set top $y
+    foreach unit $units {
+        foreach {name drain gate} $unit {}
+        set item [mos reset_unit $name $drain $gate out1 out1 $x $y]
+        set terms [concat $terms [dict get $item terms]]
+        set x [expr {[dict get $item x2] + $gap}]
+        set top [expr {max($top, [dict get $item y2])}]
+    }
+    return [dict create x1 $start y1 $y x2 [expr {$x - $gap}] y2 $top terms $terms]
+}
+
+# Interior of the capacitor array, top row first: Cf at the centre, the three
+# Ci units around it with their centroid on it, Ct above it, and the twenty
+# pole-zero units on the remaining places.
+set cf   {in out1}
+set ct   {in test}
+set ci   {out2 sum}
+set cn   {out1 sum}
+set dm   {dummy vss}
+set capacitor_plan [list \
+    [list $dm $dm $dm $dm $dm $dm $dm] \
+    [list $dm $cn $cn $ct $cn $cn $dm] \
+    [list $dm $cn $ci $cn $ci $cn $dm] \
+    [list $dm $cn $cn $cf $cn $cn $dm] \
+    [list $dm $cn $cn $cn $cn $cn $dm] \
+    [list $dm $cn $cn $ci $cn $cn $dm] \
+    [list $dm $dm $dm $dm $dm $dm $dm] ]
+
+set rows {
+    {
+        {group XMb {XMb1 XMb2} {XMb1 ib_int XMb2 pbias} {XMb1 ib_int XMb2 ib_int} vss vss {XMb1 XMb2 XMb2 XMb1}}
+        {group XMbias {XMb3 XMt XMp} {XMb3 pbias XMt tail XMp out2} {XMb3 pbias XMt pbias XMp pbias} vdd vdd {XMt XMp XMt XMp XMb3 XMt XMt XMp XMt}}
+        {group XMi {XMi1 XMi2} {XMi1 mirror XMi2 stage1} {XMi1 sum_amp XMi2 vref} tail tail {XMi1 XMi2 XMi2 XMi1 XMi1 XMi2 XMi2 XMi1}}
+        {group XMl {XMl1 XMl2} {XMl1 mirror XMl2 stage1} {XMl1 mirror XMl2 mirror} vss vss {XMl1 XMl2 XMl2 XMl1}}
+        {mos XMo XMo out2 stage1 vss vss}
+        {mos XMs XMs1 ib_int bias_en_n vss vss}
+        {mos XMs2 XMs2 pbias bias_en vdd vdd}
+        {mos XMs XMs3 stage1 bias_en_n vss vss}
+        {mos XSi XSi0 ri1 code0_n ri2 vss}
+        {mos XSi XSi1 ri2 code1_n ri3 vss}
+        {mos XSi XSi2 ri3 code2_n out2 vss}
+    }
+    {
+        {group xmirror {xref_n xmirror_p xmirror_cp} {xref_n ib_csa xmirror_p bias_p xmirror_cp casc_p} {xref_n ib_csa xmirror_p ib_csa xmirror_cp ib_csa} vss vss {xref_n xmirror_p xmirror_cp xmirror_p xref_n}}
+        {mos xsleep_n xsleep_n ib_csa bias_en_n vss vss}
+        {mos xref_p xref_p bias_p bias_p vdd vdd}
+        {mos xmirror_cn xmirror_cn casc_bias bias_p vdd vdd}
+        {mos xsleep_p xsleep_p bias_p bias_en vdd vdd}
+        {mos xdiode_cp xdiode_cp casc_p casc_p vdd vdd}
+        {mos xdiode_cn xdiode_cn casc_bias casc_bias vss vss}
+        {mos xtrickle_n xtrickle_n filter_n ib_csa vss vss}
+        {mos xtrickle_c xtrickle_c filter_c ib_csa vss vss}
+        {mos xtrickle_p xtrickle_p filter_p bias_p vdd vdd}
+        {mos xreplica_n xreplica_n filter_n filter_n ib_csa ib_csa}
+        {mos xfilter_n1 xfilter_n1 sink_mid filter_n ib_csa ib_csa}
+        {mos xfilter_n2 xfilter_n2 sink_gate filter_n sink_mid ib_csa}
+        {mos xbypass_nn xbypass_nn sink_gate hold ib_csa vss}
+        {mos xbypass_np xbypass_np sink_gate hold_n ib_csa vdd}
+        {mos xcap_n xcap_n vss sink_gate vss vss}
+        {mos xreplica_p xreplica_p filter_p filter_p bias_p vss}
+        {mos xfilter_p1 xfilter_p1 load_mid filter_p bias_p vss}
+        {mos xfilter_p2 xfilter_p2 load_gate filter_p load_mid vss}
+        {mos xbypass_pn xbypass_pn load_gate hold bias_p vss}
+        {mos xbypass_pp xbypass_pp load_gate hold_n bias_p vdd}
+        {mos xcap_p1 xcap_p1 vdd load_gate vdd vdd}
+        {mos xcap_p2 xcap_p2 vdd load_gate vdd vdd}
+        {mos xreplica_c xreplica_c filter_c filter_c casc_bias casc_bias}
+        {mos xfilter_c1 xfilter_c1 casc_mid filter_c casc_bias casc_bias}
+        {mos xfilter_c2 xfilter_c2 casc_n filter_c casc_mid casc_bias}
+        {mos xbypass_cn xbypass_cn casc_n hold casc_bias vss}
+        {mos xbypass_cp xbypass_cp casc_n hold_n casc_bias vdd}
+        {mos xcap_c xcap_c vss casc_n vss vss}
+    }
+    {
+        {mos xsink xsink fold sink_gate vss vss}
+    }
+    {
+        {input_device}
+        {mos xcasc_n xcasc_n out1 casc_n fold vss}
+        {mos xcasc_p xcasc_p out1 casc_p load vdd}
+        {mos xload xload load load_gate vdd vdd}
+        {mos xclamp xclamp out1 bias_en vdd vdd}
+        {mos xhold_n1 xhold_n1 in hold hold_mid vss}
+        {mos xhold_n2 xhold_n2 hold_mid hold out1 vss}
+        {mos xhold_p1 xhold_p1 in hold_n hold_mid vdd}
+        {mos xhold_p2 xhold_p2 hold_mid hold_n out1 vdd}
+        {mos xhold_dummy xhold_dummy in hold_n in vss}
+    }
+    {
+        {reset_array}
+    }
+    {
+        {mim_array capacitor_plan}
+        {single_mim XCc stage1 comp}
+        {resistor XRi0 XRi0 sum ri1 vss}
+        {resistor XRi1 XRi1 ri1 ri2 vss}
+        {resistor XRi2 XRi2 ri2 ri3 vss}
+        {resistor XRi3 XRi3 ri3 out2 vss}
+        {resistor XRz XRz comp out2 vss}
+    }
+}
+
+# Nets that an item drops into its channel, read from its arguments
+proc item_nets {item} {
+    global capacitor_plan
+    set kind [lindex $item 0]
+    switch $kind {
+        mos          { return [lrange $item 3 6] }
+        group        { return [concat [dict values [lindex $item 3]] [dict values [lindex $item 4]] [lrange $item 5 6]] }
+        resistor     { return [lrange $item 3 5] }
+        single_mim   { return [lrange $item 2 3] }
+        input_device { return {vdd fold in_amp} }
+        reset_array  { return {out1 sum in vgf} }
+        mim_array {
+            set nets {vss}
+            foreach row $capacitor_plan { foreach cell $row { lappend nets {*}$cell } }
+            return [lsearch -all -inline -not -exact $nets dummy]
+        }
+    }
+    error "unknown item $kind"
+}
+
+proc net_rank {net} {
+    global spine_order
+    set index [lsearch $spine_order $net]
+    if {$index < 0} { return [list 1 $net] }
+    return [list 0 [format %03d $index]]
+}
+
+proc by_rank {a b} {
+    return [string compare [join [net_rank $a]] [join [net_rank $b]]]
+}
+
+# -----------------------------------------------------------------------------
+# Drawing
+# -----------------------------------------------------------------------------
+
+drc off
+snap internal
+load core -silent
+box values 0 0 0 0
+
+# channels first in the plan, so that the spines are known before drawing
+set channel_nets {}
+foreach row $rows {
+    set nets {}
+    foreach item $row { lappend nets {*}[item_nets $item] }
+    lappend channel_nets [lsort -unique -command by_rank [lsort -unique $nets]]
+}
+
+set count {}
+foreach nets $channel_nets { foreach net $nets { dict incr count $net } }
+set spined {}
+foreach net $spine_order { if {[dict exists $count $net] || $net in $ports} { lappend spined $net } }
+foreach net [lsort [dict keys $count]] {
+    if {[dict get $count $net] > 1 && $net ni $spined} { lappend spined $net }
+}
+set spine_x {}
+set index 0
+foreach net $spined {
+    dict set spine_x $net [expr {-2.0 - $spine_pitch * ([llength $spined] - $index)}]
+    incr index
+}
+
+set y 0.0
+set spine_low {}
+set spine_high {}
+set right 0.0
+foreach row $rows nets $channel_nets {
+    # channel
+    set track_y {}
+    set k 0
+    foreach net $nets {
+        dict set track_y $net [expr {$y + $margin + $track_pitch * $k}]
+        incr k
+    }
+    set channel_top [expr {$y + 2 * $margin + $track_pitch * ([llength $nets] - 1)}]
+
+    # items
+    set x 0.0
+    set row_y [expr {$channel_top + $margin}]
+    set top $row_y
+    set reach {}
+    foreach item $row {
+        set placed [{*}$item $x $row_y]
+        foreach term [dict get $placed terms] {
+            foreach {tx ty net layer} $term {}
+            set ty_track [dict get $track_y $net]
+            if {$layer eq "metal5"} {
+                rect metal5 [expr {$tx - 0.8}] [expr {$ty_track - 0.8}] [expr {$tx + 0.8}] $ty
+                via4_at $tx $ty_track
+                via3_at $tx $ty_track
+            } else {
+                rect metal2 [expr {$tx - 0.13}] [expr {$ty_track - 0.16}] [expr {$tx + 0.13}] $ty
+                via2_at $tx $ty_track
+            }
+            dict lappend reach $net $tx
+        }
+        set x [expr {[dict get $placed x2] + $gap}]
+        set top [expr {max($top, [dict get $placed y2])}]
+    }
+    set right [expr {max($right, $x)}]
+
+    # tracks, joined to their spines
+    foreach net $nets {
+        set xs [dict get $reach $net]
+        set ty [dict get $track_y $net]
+        if {[dict exists $spine_x $net]} {
+            set sx [dict get $spine_x $net]
+            lappend xs $sx
+            via3_at $sx $ty
+            if {![dict exists $spine_low $net]} { dict set spine_low $net $ty }
+            dict set spine_high $net $ty
+        }
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        rect metal3 [expr {$x1 - 0.2}] [expr {$ty - $track_width / 2}] [expr {$x2 + 0.2}] [expr {$ty + $track_width / 2}]
+    }
+    set y [expr {$top + $margin}]
+}
+
+# spines, with the ports labelled at their top ends
+set label_y [expr {$y + 2.0}]
+foreach net $spined {
+    set sx [dict get $spine_x $net]
+    set low [expr {[dict exists $spine_low $net] ? [dict get $spine_low $net] - 0.25 : $label_y - 3.0}]
+    set high [expr {$net in $ports ? $label_y + 1.0 : [dict get $spine_high $net] + 0.25}]
+    rect metal4 [expr {$sx - $spine_width / 2}] $low [expr {$sx + $spine_width / 2}] $high
+}
+set index 1
+foreach net $ports {
+    set sx [dict get $spine_x $net]
+    box values [iu [expr {$sx - $spine_width / 2}]] [iu $label_y] [iu [expr {$sx + $spine_width / 2}]] [iu [expr {$label_y + 1.0}]]
+    label $net c metal4
+    port make $index
+    incr index
+}
+
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+
+select top cell
+file mkdir build/layout
+gds write build/layout/core.gds
+puts "core: [format %.1f [expr {$right - [dict get $spine_x [lindex $spined 0]] + 2}]] um by [format %.1f $label_y] um"
+quit -noprompt
