@@ -44,6 +44,8 @@ SLOPE_WINDOW = 2e-6
 # integrator, the Sallen-Key amplifier, the shaper's reference buffer and the
 # bias block's vgf buffer.
 LOOPS = ["csa", "csa", "csa", "int", "sk", "ref", "vgf"]
+# The core bench opens only the charge amplifier's loop.
+CORE_LOOPS = ["csa"]
 
 ELECTRON_FC = 1.602176634e-4
 # Sources listed by the noise bench, largest first
@@ -499,14 +501,14 @@ def phase_margin(frequency, gain):
     raise MeasureError("the loop gain never falls through 1")
 
 
-def loop(folder):
+def loop_margins(folder, loops):
     """Phase margin of each feedback amplifier, in the deck's order of loops."""
-    frequency, voltages = read_complex(os.path.join(folder, "loop_v.txt"), 2 * len(LOOPS))
-    check, currents = read_complex(os.path.join(folder, "loop_i.txt"), len(LOOPS))
+    frequency, voltages = read_complex(os.path.join(folder, "loop_v.txt"), 2 * len(loops))
+    check, currents = read_complex(os.path.join(folder, "loop_i.txt"), len(loops))
     if check != frequency:
         raise MeasureError("the two injection runs have different frequencies")
     figures = []
-    for index, name in enumerate(LOOPS):
+    for index, name in enumerate(loops):
         forward, ret = voltages[2 * index], voltages[2 * index + 1]
         gain = [loop_gain(f, r, i) for f, r, i in zip(forward, ret, currents[index])]
         margin, crossing = phase_margin(frequency, gain)
@@ -515,8 +517,18 @@ def loop(folder):
     return figures
 
 
-BENCHES = {"function": function, "hit": hit, "leak": leak, "loop": loop, "noise": noise,
-           "wake": wake}
+def loop(folder):
+    """Phase margins of the channel's loops."""
+    return loop_margins(folder, LOOPS)
+
+
+def core_loop(folder):
+    """Phase margin of the charge amplifier on the drawn core alone."""
+    return loop_margins(folder, CORE_LOOPS)
+
+
+BENCHES = {"core_loop": core_loop, "function": function, "hit": hit, "leak": leak, "loop": loop,
+           "noise": noise, "wake": wake}
 
 
 def main(arguments):
