@@ -4,6 +4,7 @@
 
 PDK_ROOT   ?= /opt/pdk
 PYTHON     ?= python3
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF    ?= signoff
 
 KIT_HD     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -28,7 +29,7 @@ OP_CELLS_bias   := cells/bias.sp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup rtl synth layout op function unit test clean
+.PHONY: all setup rtl synth layout picture op function unit test clean
 
 all: rtl synth
 
@@ -79,6 +80,12 @@ $(BUILD)/layout/core.gds: layout/core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(@D)/magic.log 2>&1
 	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+# The picture needs the KLayout module, which $(PYTHON_EXE) provides.
+picture: doc/core_layout.png
+
+doc/core_layout.png: $(BUILD)/layout/core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # -----------------------------------------------------------------------------
 # Operating points of every block at every corner

@@ -98,11 +98,11 @@ set spine_pitch 1.2
 set spine_width 0.5
 set margin      0.8
 
-# Spine order from left to right. The charge input and the first output sit
-# at opposite ends of the quiet group, with the supplies between them and
-# the control lines.
+# Spine order from left to right, which is also the order of the tracks in
+# every channel. The charge input and the first output sit far apart, and
+# vss lies between the charge input and the test input.
 set spine_order {
-    in in_amp test vgf ib_csa ib_int vref vdd vss sum sum_amp out2 out1
+    in in_amp vss test vgf ib_csa ib_int vref vdd sum sum_amp out2 out1
     bias_en bias_en_n hold hold_n code0_n code1_n code2_n code0 code1 code2
 }
 set ports {
@@ -361,7 +361,13 @@ proc bottom_tab {x cy size} {
 }
 
 # Common-centroid array of unit MIMs in a ring of dummies. Each cell of the
-# plan names its top and bottom nets; a dummy has its plates shorted to vss.
+# plan names its top and bottom nets and how its top plate leaves:
+#   down  on a metal 5 lane over the cells below it, to the channel below
+#   up    on a metal 5 lane over the cells above it, to the channel above
+#   gap   on a metal 4 lane in the gap to its left, to the channel below
+# A metal 5 lane couples several fF into every plate that it crosses, so
+# the lanes are chosen never to cross Cf. A dummy has its plates shorted
+# to vss.
 proc mim_array {plan_name x y} {
     upvar #0 $plan_name plan
     foreach {size pieces} [passive cap_unit] {}
@@ -370,73 +376,67 @@ proc mim_array {plan_name x y} {
     set rows [llength $plan]
     set half [expr {$size / 2.0}]
     set terms {}
-    set tops {}; set bottoms {}
-    foreach row $plan {
-        foreach cell $row {
-            lappend tops [lindex $cell 0]
-            lappend bottoms [lindex $cell 1]
-        }
-    }
     set x2 $x
     set top_y $y
     for {set r 0} {$r < $rows} {incr r} {
         set row [lindex $plan [expr {$rows - 1 - $r}]]
         for {set c 0} {$c < [llength $row]} {incr c} {
-            foreach {top bottom} [lindex $row $c] {}
+            set cell [lindex $row $c]
+            foreach {top bottom route} $cell {}
             set cell_x [expr {$x + $c * $pitch_x}]
             set cell_y [expr {$y + $r * $pitch_y}]
             foreach {cx cy} [mim "cap_${r}_${c}" $size $cell_x $cell_y] {}
-            # top plate centre sits 0.73 um left of the cell's centre
+            set lane [lsearch [column_nets $plan $c 1] $bottom]
+            set bottom_x [expr {$cx - 4.5 + 3.0 * $lane}]
+            set bottom_y [bottom_tab $bottom_x $cy $size]
+            lappend terms [list $bottom_x $bottom_y $bottom metal2 down]
+            # the top plate's centre sits 0.73 um left of the cell's centre
             set plate [expr {$cx - 0.73}]
-            if {$top eq "dummy"} {
-                rect metal4 [expr {$cx + 4.9}] [expr {$cy - 1.0}] [expr {$cx + 6.7}] [expr {$cy + 1.0}]
-                set lane [lsearch [column_nets $plan $c 1] vss]
-                set bottom_x [expr {$cx - 4.5 + 3.0 * $lane}]
-                set bottom_y [bottom_tab $bottom_x $cy $size]
-                lappend terms [list $bottom_x $bottom_y vss metal2 $c]
-            } else {
-                set lanes_top [column_nets $plan $c 0]
-                set lane [lsearch $lanes_top $top]
-                set top_x [expr {$plate - 4.8 + 3.2 * $lane}]
-                via4_at $top_x $cy
-                lappend terms [list $top_x $cy $top metal5 $c]
-                set lanes_bottom [column_nets $plan $c 1]
-                set lane [lsearch $lanes_bottom $bottom]
-                set bottom_x [expr {$cx - 4.5 + 3.0 * $lane}]
-                set bottom_y [bottom_tab $bottom_x $cy $size]
-                lappend terms [list $bottom_x $bottom_y $bottom metal2 $c]
+            switch $route {
+                dummy {
+                    rect metal4 [expr {$cx + 4.9}] [expr {$cy - 1.0}] [expr {$cx + 6.7}] [expr {$cy + 1.0}]
+                }
+                gap {
+                    set edge [expr {$plate - $half + 0.3}]
+                    set lane_x [expr {$cx - $pitch_x / 2.0 + 0.09}]
+                    rect metal4 [expr {$lane_x - 0.2}] [expr {$cy - 0.5}] $edge [expr {$cy + 0.5}]
+                    lappend terms [list $lane_x $cy $top metal4 down]
+                }
+                default {
+                    set lane [lsearch [column_nets $plan $c 0] $top]
+                    set top_x [expr {$plate - 4.8 + 3.2 * $lane}]
+                    via4_at $top_x $cy
+                    lappend terms [list $top_x $cy $top metal5 $route]
+                }
             }
             set x2 [expr {max($x2, $cx + $half + 1.2)}]
             set top_y [expr {max($top_y, $cy + $half + 0.5)}]
         }
     }
-    # Cells of one net in one column share a lane, so only the highest one's
-    # riser is kept and it passes the others' vias on the way down.
+
+    # Cells of one net in one column share a lane, so the riser is kept only
+    # for the cell farthest from its channel, and it passes the others' vias.
     set merged {}
     set seen {}
     foreach term [lsort -real -decreasing -index 1 $terms] {
-        set key "[lindex $term 0]/[lindex $term 3]"
-        if {[dict exists $seen $key]} continue
-        dict set seen $key 1
-        lappend merged [lrange $term 0 3]
+        lassign $term tx ty net layer direction
+        set key "$tx/$layer/$direction"
+        if {$direction eq "down" && [dict exists $seen $key]} continue
+        dict set seen $key $term
     }
-    return [dict create x1 [expr {$x - 0.5}] y1 [expr {$y - 0.5}] x2 $x2 y2 $top_y terms $merged runs $terms]
+    return [dict create x1 [expr {$x - 0.5}] y1 [expr {$y - 0.5}] x2 $x2 y2 $top_y terms [dict values $seen]]
 }
 
-# Nets of one column's top plates (side 0) or bottom plates (side 1), dummies
-# excluded, in a fixed order
+# Nets of one column's top plates that take metal 5 lanes (side 0), or of
+# its bottom plates (side 1), in a fixed order
 proc column_nets {plan column side} {
     set nets {}
     foreach row $plan {
         set cell [lindex $row $column]
-        if {[lindex $cell 0] eq "dummy"} continue
+        if {$side == 0 && [lindex $cell 2] ni {down up}} continue
         lappend nets [lindex $cell $side]
     }
-    set nets [lsort -unique $nets]
-    if {$side == 1} {
-        set nets [lsort -unique [concat $nets vss]]
-    }
-    return $nets
+    return [lsort -unique $nets]
 }
 
 proc single_mim {name top bottom x y} {
@@ -494,20 +494,21 @@ proc reset_array {x y} {
     return [dict create x1 $start y1 $y x2 [expr {$x - $gap}] y2 $top terms $terms]
 }
 
-# Interior of the capacitor array, top row first: Cf at the centre, the three
-# Ci units around it with their centroid on it, Ct above it, and the twenty
-# pole-zero units on the remaining places.
-set cf   {in out1}
-set ct   {in test}
-set ci   {out2 sum}
-set cn   {out1 sum}
-set dm   {dummy vss}
+# Interior of the capacitor array, top row first. Cf sits at the centre with
+# Ct below it, and the three Ci units have their centroid on Cf. The twenty
+# pole-zero units fill the remaining places, and those above Cf leave upwards.
+set cf   {in out1 gap}
+set ct   {in test gap}
+set ci   {out2 sum down}
+set cn   {out1 sum down}
+set cu   {out1 sum up}
+set dm   {dummy vss dummy}
 set capacitor_plan [list \
     [list $dm $dm $dm $dm $dm $dm $dm] \
-    [list $dm $cn $cn $ct $cn $cn $dm] \
-    [list $dm $cn $ci $cn $ci $cn $dm] \
+    [list $dm $cn $cn $cu $cn $cn $dm] \
+    [list $dm $cn $ci $cu $ci $cn $dm] \
     [list $dm $cn $cn $cf $cn $cn $dm] \
-    [list $dm $cn $cn $cn $cn $cn $dm] \
+    [list $dm $cn $cn $ct $cn $cn $dm] \
     [list $dm $cn $cn $ci $cn $cn $dm] \
     [list $dm $dm $dm $dm $dm $dm $dm] ]
 
@@ -597,8 +598,13 @@ proc item_nets {item} {
         input_device { return {vdd fold in_amp} }
         reset_array  { return {out1 sum in vgf} }
         mim_array {
-            set nets {vss}
-            foreach row $capacitor_plan { foreach cell $row { lappend nets {*}$cell } }
+            set nets {}
+            foreach row $capacitor_plan {
+                foreach cell $row {
+                    if {[lindex $cell 2] ne "up"} { lappend nets [lindex $cell 0] }
+                    lappend nets [lindex $cell 1]
+                }
+            }
             return [lsearch -all -inline -not -exact $nets dummy]
         }
     }
@@ -616,6 +622,28 @@ proc by_rank {a b} {
     return [string compare [join [net_rank $a]] [join [net_rank $b]]]
 }
 
+# Riser from a terminal {x y net layer ...} to its track, ending on a via
+proc riser {term track} {
+    lassign $term tx ty net layer
+    set low [expr {min($ty, $track)}]
+    set high [expr {max($ty, $track)}]
+    switch $layer {
+        metal5 {
+            rect metal5 [expr {$tx - 0.8}] [expr {$low - 0.8}] [expr {$tx + 0.8}] [expr {$high + 0.8}]
+            via4_at $tx $track
+            via3_at $tx $track
+        }
+        metal4 {
+            rect metal4 [expr {$tx - 0.2}] [expr {$low - 0.25}] [expr {$tx + 0.2}] $high
+            via3_at $tx $track
+        }
+        default {
+            rect metal2 [expr {$tx - 0.13}] [expr {$low - 0.16}] [expr {$tx + 0.13}] $high
+            via2_at $tx $track
+        }
+    }
+}
+
 # -----------------------------------------------------------------------------
 # Drawing
 # -----------------------------------------------------------------------------
@@ -630,11 +658,20 @@ set channel_nets {}
 foreach row $rows {
     set nets {}
     foreach item $row { lappend nets {*}[item_nets $item] }
+    # a vss track beside the charge input shields it from the tracks above
+    if {"in" in $nets} { lappend nets vss }
     lappend channel_nets [lsort -unique -command by_rank [lsort -unique $nets]]
 }
 
+# nets that leave the top row upwards, into a channel above it
+set top_nets {}
+foreach row $capacitor_plan {
+    foreach cell $row { if {[lindex $cell 2] eq "up"} { lappend top_nets [lindex $cell 0] } }
+}
+set top_nets [lsort -unique -command by_rank [lsort -unique $top_nets]]
+
 set count {}
-foreach nets $channel_nets { foreach net $nets { dict incr count $net } }
+foreach nets [concat $channel_nets [list $top_nets]] { foreach net $nets { dict incr count $net } }
 set spined {}
 foreach net $spine_order { if {[dict exists $count $net] || $net in $ports} { lappend spined $net } }
 foreach net [lsort [dict keys $count]] {
@@ -666,20 +703,13 @@ foreach row $rows nets $channel_nets {
     set row_y [expr {$channel_top + $margin}]
     set top $row_y
     set reach {}
+    set rising {}
     foreach item $row {
         set placed [{*}$item $x $row_y]
         foreach term [dict get $placed terms] {
-            foreach {tx ty net layer} $term {}
-            set ty_track [dict get $track_y $net]
-            if {$layer eq "metal5"} {
-                rect metal5 [expr {$tx - 0.8}] [expr {$ty_track - 0.8}] [expr {$tx + 0.8}] $ty
-                via4_at $tx $ty_track
-                via3_at $tx $ty_track
-            } else {
-                rect metal2 [expr {$tx - 0.13}] [expr {$ty_track - 0.16}] [expr {$tx + 0.13}] $ty
-                via2_at $tx $ty_track
-            }
-            dict lappend reach $net $tx
+            if {[lindex $term 4] eq "up"} { lappend rising $term; continue }
+            riser $term [dict get $track_y [lindex $term 2]]
+            dict lappend reach [lindex $term 2] [lindex $term 0]
         }
         set x [expr {[dict get $placed x2] + $gap}]
         set top [expr {max($top, [dict get $placed y2])}]
@@ -688,7 +718,7 @@ foreach row $rows nets $channel_nets {
 
     # tracks, joined to their spines
     foreach net $nets {
-        set xs [dict get $reach $net]
+        set xs [expr {[dict exists $reach $net] ? [dict get $reach $net] : [dict get $reach in]}]
         set ty [dict get $track_y $net]
         if {[dict exists $spine_x $net]} {
             set sx [dict get $spine_x $net]
@@ -702,6 +732,32 @@ foreach row $rows nets $channel_nets {
         rect metal3 [expr {$x1 - 0.2}] [expr {$ty - $track_width / 2}] [expr {$x2 + 0.2}] [expr {$ty + $track_width / 2}]
     }
     set y [expr {$top + $margin}]
+}
+
+# channel above the top row
+set track_y {}
+set reach {}
+set k 0
+foreach net $top_nets {
+    dict set track_y $net [expr {$y + $margin + $track_pitch * $k}]
+    incr k
+}
+foreach term $rising {
+    riser $term [dict get $track_y [lindex $term 2]]
+    dict lappend reach [lindex $term 2] [lindex $term 0]
+}
+foreach net $top_nets {
+    set xs [dict get $reach $net]
+    set ty [dict get $track_y $net]
+    set sx [dict get $spine_x $net]
+    lappend xs $sx
+    via3_at $sx $ty
+    dict set spine_high $net $ty
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - $track_width / 2}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + $track_width / 2}]
+}
+if {[llength $top_nets] > 0} {
+    set y [expr {$y + 2 * $margin + $track_pitch * ([llength $top_nets] - 1) + $margin}]
 }
 
 # spines, with the ports labelled at their top ends
