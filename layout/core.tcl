@@ -99,10 +99,11 @@ set spine_width 0.5
 set margin      0.8
 
 # Spine order from left to right, which is also the order of the tracks in
-# every channel. The charge input and the first output sit far apart, and
-# vss lies between the charge input and the test input.
+# every channel. The charge input and the first output sit far apart, vss
+# lies between the charge input and the test input, and vdd between the
+# outputs and the control lines.
 set spine_order {
-    in in_amp vss test vgf ib_csa ib_int vref vdd sum sum_amp out2 out1
+    in in_amp vss test vgf ib_csa ib_int vref sum sum_amp out2 out1 vdd
     bias_en bias_en_n hold hold_n code0_n code1_n code2_n code0 code1 code2
 }
 set ports {
@@ -456,6 +457,8 @@ proc single_mim {name top bottom x y} {
 
 # Rows are listed from the bottom up. Each item is a builder and its arguments,
 # and every row drops its terminals into a channel of metal 3 tracks below it.
+# The integrator shares the top row with the capacitors and resistors that
+# it joins.
 
 proc input_device {x y} {
     global sizes
@@ -514,19 +517,6 @@ set capacitor_plan [list \
 
 set rows {
     {
-        {group XMb {XMb1 XMb2} {XMb1 ib_int XMb2 pbias} {XMb1 ib_int XMb2 ib_int} vss vss {XMb1 XMb2 XMb2 XMb1}}
-        {group XMbias {XMb3 XMt XMp} {XMb3 pbias XMt tail XMp out2} {XMb3 pbias XMt pbias XMp pbias} vdd vdd {XMt XMp XMt XMp XMb3 XMt XMt XMp XMt}}
-        {group XMi {XMi1 XMi2} {XMi1 mirror XMi2 stage1} {XMi1 sum_amp XMi2 vref} tail tail {XMi1 XMi2 XMi2 XMi1 XMi1 XMi2 XMi2 XMi1}}
-        {group XMl {XMl1 XMl2} {XMl1 mirror XMl2 stage1} {XMl1 mirror XMl2 mirror} vss vss {XMl1 XMl2 XMl2 XMl1}}
-        {mos XMo XMo out2 stage1 vss vss}
-        {mos XMs XMs1 ib_int bias_en_n vss vss}
-        {mos XMs2 XMs2 pbias bias_en vdd vdd}
-        {mos XMs XMs3 stage1 bias_en_n vss vss}
-        {mos XSi XSi0 ri1 code0_n ri2 vss}
-        {mos XSi XSi1 ri2 code1_n ri3 vss}
-        {mos XSi XSi2 ri3 code2_n out2 vss}
-    }
-    {
         {group xmirror {xref_n xmirror_p xmirror_cp} {xref_n ib_csa xmirror_p bias_p xmirror_cp casc_p} {xref_n ib_csa xmirror_p ib_csa xmirror_cp ib_csa} vss vss {xref_n xmirror_p xmirror_cp xmirror_p xref_n}}
         {mos xsleep_n xsleep_n ib_csa bias_en_n vss vss}
         {mos xref_p xref_p bias_p bias_p vdd vdd}
@@ -583,6 +573,17 @@ set rows {
         {resistor XRi2 XRi2 ri2 ri3 vss}
         {resistor XRi3 XRi3 ri3 out2 vss}
         {resistor XRz XRz comp out2 vss}
+        {group XMb {XMb1 XMb2} {XMb1 ib_int XMb2 pbias} {XMb1 ib_int XMb2 ib_int} vss vss {XMb1 XMb2 XMb2 XMb1}}
+        {group XMbias {XMb3 XMt XMp} {XMb3 pbias XMt tail XMp out2} {XMb3 pbias XMt pbias XMp pbias} vdd vdd {XMt XMp XMt XMp XMb3 XMt XMt XMp XMt}}
+        {group XMi {XMi1 XMi2} {XMi1 mirror XMi2 stage1} {XMi1 sum_amp XMi2 vref} tail tail {XMi1 XMi2 XMi2 XMi1 XMi1 XMi2 XMi2 XMi1}}
+        {group XMl {XMl1 XMl2} {XMl1 mirror XMl2 stage1} {XMl1 mirror XMl2 mirror} vss vss {XMl1 XMl2 XMl2 XMl1}}
+        {mos XMo XMo out2 stage1 vss vss}
+        {mos XMs XMs1 ib_int bias_en_n vss vss}
+        {mos XMs2 XMs2 pbias bias_en vdd vdd}
+        {mos XMs XMs3 stage1 bias_en_n vss vss}
+        {mos XSi XSi0 ri1 code0_n ri2 vss}
+        {mos XSi XSi1 ri2 code1_n ri3 vss}
+        {mos XSi XSi2 ri3 code2_n out2 vss}
     }
 }
 
