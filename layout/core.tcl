@@ -57,8 +57,9 @@ set sizes {
              XMb1          nfet_01v8         2       8      4
              XMb2          nfet_01v8         2       8      4
              XMb3          pfet_01v8         4       1      2
-             XMs           nfet_01v8         0.42    0.15   1
+             XMs1          nfet_01v8         0.42    0.15   1
              XMs2          pfet_01v8         0.42    0.15   1
+             XMs3          nfet_01v8         0.42    0.15   1
              XMt           pfet_01v8         20      1      10
              XMi1          pfet_01v8_lvt     40      1      8
              XMi2          pfet_01v8_lvt     40      1      8
@@ -88,7 +89,6 @@ set passives {
 # Drawing rules and pitches (um)
 # -----------------------------------------------------------------------------
 
-set grid        0.005
 set gap         1.4      ;# between footprints, above the 1.27 um well spacing
 set track_pitch 1.0
 set track_width 0.4
@@ -162,8 +162,9 @@ proc via4_at {x y} {
     square metal5 $x $y 1.6
 }
 
-proc lookup {table name} {
-    foreach {key model width length fingers} $table {
+proc lookup {name} {
+    global sizes
+    foreach {key model width length fingers} $sizes {
         if {$key eq $name} { return [list $model $width $length $fingers] }
     }
     error "no size for $name"
@@ -178,7 +179,8 @@ proc passive {name} {
 }
 
 # An item is a dict with its footprint (x1 y1 x2 y2) and its terminals, each
-# {x y net layer}, from which a riser runs down to the channel below the row.
+# {x y net layer ?direction?}, from which a riser runs to the channel below
+# the row, or above it where the direction is up.
 
 # -----------------------------------------------------------------------------
 # Transistors
@@ -261,7 +263,7 @@ proc fet {instance model width length fingers columns gates body x y} {
 # A transistor of the size table with alternating source and drain columns
 proc mos {name instance d g s b x y} {
     global sizes
-    foreach {model width length fingers} [lookup $sizes $name] {}
+    foreach {model width length fingers} [lookup $name] {}
     set columns {}
     for {set i 0} {$i <= $fingers} {incr i} {
         lappend columns [expr {$i % 2 ? $d : $s}]
@@ -282,7 +284,7 @@ proc group {instance names drains gate_of source body pattern x y} {
         lappend gates [dict get $gate_of $owner] [dict get $gate_of $owner]
     }
     foreach name $names {
-        foreach {m w l f} [lookup $sizes $name] {}
+        foreach {m w l f} [lookup $name] {}
         set count [llength [lsearch -all $pattern $name]]
         if {2 * $count != $f} { error "$instance: $name has $f fingers, pattern gives [expr {2 * $count}]" }
         set each [expr {double($w) / $f}]
@@ -343,8 +345,7 @@ proc resistor {name instance a b body x y} {
     return [dict create x1 $x1 y1 $by1 x2 $bx2 y2 $by2 terms $terms]
 }
 
-# MIM capacitor cell. The top plate leaves on metal 5 at top_x, the bottom
-# plate on metal 2 at bottom_x; both are offsets from the cell's centre.
+# MIM capacitor cell with its lower left corner at x y. Returns its centre.
 proc mim {instance size x y} {
     box values [iu $x] [iu $y] [iu $x] [iu $y]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $instance w $size l $size
@@ -417,7 +418,6 @@ proc mim_array {plan_name x y} {
 
     # Cells of one net in one column share a lane, so the riser is kept only
     # for the cell farthest from its channel, and it passes the others' vias.
-    set merged {}
     set seen {}
     foreach term [lsort -real -decreasing -index 1 $terms] {
         lassign $term tx ty net layer direction
@@ -462,7 +462,7 @@ proc single_mim {name top bottom x y} {
 
 proc input_device {x y} {
     global sizes
-    foreach {model width length fingers} [lookup $sizes xinput] {}
+    foreach {model width length fingers} [lookup xinput] {}
     set finger [expr {double($width) / $fingers}]
     # two dummy fingers at each end, gate and both sides at vdd
     set total [expr {$fingers + 4}]
@@ -578,9 +578,9 @@ set rows {
         {group XMi {XMi1 XMi2} {XMi1 mirror XMi2 stage1} {XMi1 sum_amp XMi2 vref} tail tail {XMi1 XMi2 XMi2 XMi1 XMi1 XMi2 XMi2 XMi1}}
         {group XMl {XMl1 XMl2} {XMl1 mirror XMl2 stage1} {XMl1 mirror XMl2 mirror} vss vss {XMl1 XMl2 XMl2 XMl1}}
         {mos XMo XMo out2 stage1 vss vss}
-        {mos XMs XMs1 ib_int bias_en_n vss vss}
+        {mos XMs1 XMs1 ib_int bias_en_n vss vss}
         {mos XMs2 XMs2 pbias bias_en vdd vdd}
-        {mos XMs XMs3 stage1 bias_en_n vss vss}
+        {mos XMs3 XMs3 stage1 bias_en_n vss vss}
         {mos XSi XSi0 ri1 code0_n ri2 vss}
         {mos XSi XSi1 ri2 code1_n ri3 vss}
         {mos XSi XSi2 ri3 code2_n out2 vss}
@@ -625,7 +625,9 @@ proc by_rank {a b} {
 
 # Riser from a terminal {x y net layer ...} to its track, ending on a via
 proc riser {term track} {
+    global riser_width
     lassign $term tx ty net layer
+    set half [expr {$riser_width / 2}]
     set low [expr {min($ty, $track)}]
     set high [expr {max($ty, $track)}]
     switch $layer {
@@ -639,7 +641,7 @@ proc riser {term track} {
             via3_at $tx $track
         }
         default {
-            rect metal2 [expr {$tx - 0.13}] [expr {$low - 0.16}] [expr {$tx + 0.13}] $high
+            rect metal2 [expr {$tx - $half}] [expr {$low - 0.16}] [expr {$tx + $half}] $high
             via2_at $tx $track
         }
     }
@@ -686,6 +688,7 @@ foreach net $spined {
 }
 
 set y 0.0
+set rising {}
 set spine_low {}
 set spine_high {}
 set right 0.0
@@ -704,7 +707,6 @@ foreach row $rows nets $channel_nets {
     set row_y [expr {$channel_top + $margin}]
     set top $row_y
     set reach {}
-    set rising {}
     foreach item $row {
         set placed [{*}$item $x $row_y]
         foreach term [dict get $placed terms] {
