@@ -6,13 +6,13 @@
 # Device sizes
 # -----------------------------------------------------------------------------
 
-# W is the total width as in the schematic. nf is the number of fingers drawn,
-# which may differ from the schematic because LVS merges parallel fingers.
+# W, L and nf as in the schematic. Every finger is drawn W / nf wide, so that
+# the extracted devices keep the schematic's narrow-width behaviour.
 #            name          model             W       L      nf
 set sizes {
-             xref_n        nfet_01v8         2       4      4
-             xmirror_p     nfet_01v8         2       4      4
-             xmirror_cp    nfet_01v8         1       4      2
+             xref_n        nfet_01v8         2       4      1
+             xmirror_p     nfet_01v8         2       4      1
+             xmirror_cp    nfet_01v8         1       4      1
              xref_p        pfet_01v8         8       2      2
              xmirror_cn    pfet_01v8         4.4     2      1
              xdiode_cn     nfet_01v8         0.5     8      1
@@ -42,7 +42,7 @@ set sizes {
              xsleep_n      nfet_01v8         0.42    1      1
              xsleep_p      pfet_01v8         0.42    1      1
              xinput        pfet_01v8         1000    0.5    100
-             xsink         nfet_01v8         404     8      50
+             xsink         nfet_01v8         404     8      202
              xcasc_n       nfet_01v8         40      1      8
              xcasc_p       pfet_01v8         40      0.5    8
              xload         pfet_01v8         88      2      22
@@ -54,24 +54,20 @@ set sizes {
              xclamp        pfet_01v8         1       1      1
              reset_unit    pfet_01v8_lvt     2       20     1
              XSi           nfet_01v8         2       0.15   1
-             XMb1          nfet_01v8         2       8      4
-             XMb2          nfet_01v8         2       8      4
-             XMb3          pfet_01v8         4       1      2
+             XMb1          nfet_01v8         2       8      1
+             XMb2          nfet_01v8         2       8      1
+             XMb3          pfet_01v8         4       1      1
              XMs1          nfet_01v8         0.42    0.15   1
              XMs2          pfet_01v8         0.42    0.15   1
              XMs3          nfet_01v8         0.42    0.15   1
-             XMt           pfet_01v8         20      1      10
+             XMt           pfet_01v8         20      1      5
              XMi1          pfet_01v8_lvt     40      1      8
              XMi2          pfet_01v8_lvt     40      1      8
-             XMl1          nfet_01v8         12      8      4
-             XMl2          nfet_01v8         12      8      4
+             XMl1          nfet_01v8         12      8      2
+             XMl2          nfet_01v8         12      8      2
              XMo           nfet_01v8         12      1      3
-             XMp           pfet_01v8         12      1      6
+             XMp           pfet_01v8         12      1      3
 }
-
-# xsink is drawn with 50 fingers of 8.08 um instead of 202 of 2 um, which
-# keeps it to one row of 415 um. The mirror groups use narrower fingers than
-# the schematic so that each output can be interdigitated with its reference.
 
 # Capacitors (W = L in um) and resistors (total L in um, straight pieces)
 #            name          W/L     pieces
@@ -124,6 +120,8 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc square {layer x y size} {
+    set x [snapped $x]
+    set y [snapped $y]
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -132,6 +130,8 @@ proc square {layer x y size} {
 # (orient v) takes its wider enclosure above and below, on a horizontal one
 # (orient h) left and right.
 proc via1_at {x y {orient v}} {
+    set x [snapped $x]
+    set y [snapped $y]
     if {$orient eq "v"} { set dx 0.13; set dy 0.16 } else { set dx 0.16; set dy 0.13 }
     foreach layer {metal1 metal2} {
         rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
@@ -140,6 +140,8 @@ proc via1_at {x y {orient v}} {
 }
 
 proc mcon_at {x y} {
+    set x [snapped $x]
+    set y [snapped $y]
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     square mcon $x $y 0.17
 }
@@ -272,29 +274,81 @@ proc mos {name instance d g s b x y} {
     return [fet $instance $model $width $length $fingers $columns $gates $b $x $y]
 }
 
-# Devices of one gate length sharing a diffusion. pattern lists the owner of
-# each drain column, and every drain column serves the two fingers beside it.
-proc group {instance names drains gate_of source body pattern x y} {
-    global sizes
-    set model ""; set length ""; set finger ""
-    set columns [list $source]
-    set gates {}
-    foreach owner $pattern {
-        lappend columns [dict get $drains $owner] $source
-        lappend gates [dict get $gate_of $owner] [dict get $gate_of $owner]
-    }
+# Sizes of the devices of a group, which must share model, length and finger
+# width. Returns {model length finger}.
+proc shared_size {instance names sequence} {
+    set shared {}
     foreach name $names {
-        foreach {m w l f} [lookup $name] {}
-        set count [llength [lsearch -all $pattern $name]]
-        if {2 * $count != $f} { error "$instance: $name has $f fingers, pattern gives [expr {2 * $count}]" }
-        set each [expr {double($w) / $f}]
-        if {$model eq ""} { set model $m; set length $l; set finger $each }
-        if {$m ne $model || $l != $length || abs($each - $finger) > 1e-6} {
-            error "$instance: $name does not share the group's model, length and finger width"
-        }
+        foreach {model width length fingers} [lookup $name] {}
+        set count [llength [lsearch -all -exact $sequence $name]]
+        if {$count != $fingers} { error "$instance: $name has $fingers fingers, the sequence $count" }
+        set size [list $model $length [snapped [expr {double($width) / $fingers}]]]
+        if {$shared eq ""} { set shared $size }
+        if {$size ne $shared} { error "$instance: $name differs from the group in model, length or finger width" }
     }
-    set fingers [llength $gates]
+    return $shared
+}
+
+# Devices sharing one diffusion, with the owner of each finger in sequence.
+# Sources and drains alternate, and a drain column between two fingers must
+# serve one owner, which decides whether the first column is a drain.
+proc group {instance names drains gate_of source body sequence x y} {
+    foreach {model length finger} [shared_size $instance $names $sequence] {}
+    set fingers [llength $sequence]
+    foreach first {0 1} {
+        set columns {}
+        set fits 1
+        for {set i 0} {$i <= $fingers} {incr i} {
+            if {$i % 2 == $first} { lappend columns $source; continue }
+            set owners [lsort -unique [lrange $sequence [expr {max($i - 1, 0)}] [expr {min($i, $fingers - 1)}]]]
+            if {[llength $owners] > 1} { set fits 0; break }
+            lappend columns [dict get $drains $owners]
+        }
+        if {$fits} break
+    }
+    if {!$fits} { error "$instance: no drain column may serve two devices" }
+    set gates {}
+    foreach owner $sequence { lappend gates [dict get $gate_of $owner] }
     return [fet $instance $model [expr {$finger * $fingers}] $length $fingers $columns $gates $body $x $y]
+}
+
+# Devices of unequal finger counts interleaved as one-finger transistors, each
+# in its own ring, with the owner of each finger in sequence
+proc interleave {instance names drains gate_of source body sequence x y} {
+    global gap
+    foreach {model length finger} [shared_size $instance $names $sequence] {}
+    set items {}
+    set index 0
+    foreach owner $sequence {
+        set item [fet ${instance}_$index $model $finger $length 1 \
+            [list $source [dict get $drains $owner]] [list [dict get $gate_of $owner]] $body $x $y]
+        lappend items $item
+        set x [expr {[dict get $item x2] + $gap}]
+        incr index
+    }
+    return [joined $items]
+}
+
+# One of several pieces of a long device, each with its share of the fingers
+proc piece {name part parts d g s b x y} {
+    foreach {model width length fingers} [lookup $name] {}
+    set share [expr {$fingers / $parts + ($part < $fingers % $parts ? 1 : 0)}]
+    set columns {}
+    for {set i 0} {$i <= $share} {incr i} {
+        lappend columns [expr {$i % 2 ? $d : $s}]
+    }
+    set finger [expr {double($width) / $fingers}]
+    return [fet ${name}_$part $model [expr {$finger * $share}] $length $share $columns [lrepeat $share $g] $b $x $y]
+}
+
+# Footprint and terminals of several items side by side
+proc joined {items} {
+    set terms {}
+    foreach item $items { set terms [concat $terms [dict get $item terms]] }
+    set first [lindex $items 0]
+    set x2 [tcl::mathfunc::max {*}[lmap item $items { dict get $item x2 }]]
+    set y2 [tcl::mathfunc::max {*}[lmap item $items { dict get $item y2 }]]
+    return [dict create x1 [dict get $first x1] y1 [dict get $first y1] x2 $x2 y2 $y2 terms $terms]
 }
 
 # -----------------------------------------------------------------------------
@@ -313,7 +367,7 @@ proc resistor {name instance a b body x y} {
     set bx2 [expr {$bx2 / 200.0}]; set by2 [expr {$by2 / 200.0}]
     set cx [snapped [expr {($bx1 + $bx2) / 2.0}]]
     set cy [snapped [expr {($by1 + $by2) / 2.0}]]
-    set end [expr {$piece / 2.0 + 1.0}]
+    set end [snapped [expr {$piece / 2.0 + 1.0}]]
     set terms {}
     for {set i 0} {$i < $pieces - 1} {incr i} {
         set xa [expr {$cx + ($i - ($pieces - 1) / 2.0) * 0.83}]
@@ -484,17 +538,14 @@ proc reset_array {x y} {
     lappend units {xfeedback in vgf}
     for {set i 11} {$i <= 20} {incr i} { lappend units [list xcopy$i sum vgf] }
     lappend units {xdummy_right out1 out1}
-    set terms {}
-    set start $x
-    set top $y
+    set items {}
     foreach unit $units {
         foreach {name drain gate} $unit {}
         set item [mos reset_unit $name $drain $gate out1 out1 $x $y]
-        set terms [concat $terms [dict get $item terms]]
+        lappend items $item
         set x [expr {[dict get $item x2] + $gap}]
-        set top [expr {max($top, [dict get $item y2])}]
     }
-    return [dict create x1 $start y1 $y x2 [expr {$x - $gap}] y2 $top terms $terms]
+    return [joined $items]
 }
 
 # Interior of the capacitor array, top row first. Cf sits at the centre with
@@ -517,7 +568,8 @@ set capacitor_plan [list \
 
 set rows {
     {
-        {group xmirror {xref_n xmirror_p xmirror_cp} {xref_n ib_csa xmirror_p bias_p xmirror_cp casc_p} {xref_n ib_csa xmirror_p ib_csa xmirror_cp ib_csa} vss vss {xref_n xmirror_p xmirror_cp xmirror_p xref_n}}
+        {interleave xmirror {xref_n xmirror_p} {xref_n ib_csa xmirror_p bias_p} {xref_n ib_csa xmirror_p ib_csa} vss vss {xmirror_p xref_n}}
+        {mos xmirror_cp xmirror_cp casc_p ib_csa vss vss}
         {mos xsleep_n xsleep_n ib_csa bias_en_n vss vss}
         {mos xref_p xref_p bias_p bias_p vdd vdd}
         {mos xmirror_cn xmirror_cn casc_bias bias_p vdd vdd}
@@ -548,7 +600,16 @@ set rows {
         {mos xcap_c xcap_c vss casc_n vss vss}
     }
     {
-        {mos xsink xsink fold sink_gate vss vss}
+        {piece xsink 0 4 fold sink_gate vss vss}
+    }
+    {
+        {piece xsink 1 4 fold sink_gate vss vss}
+    }
+    {
+        {piece xsink 2 4 fold sink_gate vss vss}
+    }
+    {
+        {piece xsink 3 4 fold sink_gate vss vss}
     }
     {
         {input_device}
@@ -573,9 +634,9 @@ set rows {
         {resistor XRi2 XRi2 ri2 ri3 vss}
         {resistor XRi3 XRi3 ri3 out2 vss}
         {resistor XRz XRz comp out2 vss}
-        {group XMb {XMb1 XMb2} {XMb1 ib_int XMb2 pbias} {XMb1 ib_int XMb2 ib_int} vss vss {XMb1 XMb2 XMb2 XMb1}}
-        {group XMbias {XMb3 XMt XMp} {XMb3 pbias XMt tail XMp out2} {XMb3 pbias XMt pbias XMp pbias} vdd vdd {XMt XMp XMt XMp XMb3 XMt XMt XMp XMt}}
-        {group XMi {XMi1 XMi2} {XMi1 mirror XMi2 stage1} {XMi1 sum_amp XMi2 vref} tail tail {XMi1 XMi2 XMi2 XMi1 XMi1 XMi2 XMi2 XMi1}}
+        {group XMb {XMb1 XMb2} {XMb1 ib_int XMb2 pbias} {XMb1 ib_int XMb2 ib_int} vss vss {XMb1 XMb2}}
+        {interleave XMbias {XMb3 XMt XMp} {XMb3 pbias XMt tail XMp out2} {XMb3 pbias XMt pbias XMp pbias} vdd vdd {XMp XMt XMt XMt XMb3 XMp XMt XMp XMt}}
+        {group XMi {XMi1 XMi2} {XMi1 mirror XMi2 stage1} {XMi1 sum_amp XMi2 vref} tail tail {XMi1 XMi2 XMi2 XMi1 XMi1 XMi2 XMi2 XMi1 XMi1 XMi2 XMi2 XMi1 XMi1 XMi2 XMi2 XMi1}}
         {group XMl {XMl1 XMl2} {XMl1 mirror XMl2 stage1} {XMl1 mirror XMl2 mirror} vss vss {XMl1 XMl2 XMl2 XMl1}}
         {mos XMo XMo out2 stage1 vss vss}
         {mos XMs1 XMs1 ib_int bias_en_n vss vss}
@@ -593,7 +654,9 @@ proc item_nets {item} {
     set kind [lindex $item 0]
     switch $kind {
         mos          { return [lrange $item 3 6] }
-        group        { return [concat [dict values [lindex $item 3]] [dict values [lindex $item 4]] [lrange $item 5 6]] }
+        group -
+        interleave   { return [concat [dict values [lindex $item 3]] [dict values [lindex $item 4]] [lrange $item 5 6]] }
+        piece        { return [lrange $item 4 7] }
         resistor     { return [lrange $item 3 5] }
         single_mim   { return [lrange $item 2 3] }
         input_device { return {vdd fold in_amp} }
