@@ -571,7 +571,6 @@ set rows {
         {interleave xmirror {xref_n xmirror_p} {xref_n ib_csa xmirror_p bias_p} {xref_n ib_csa xmirror_p ib_csa} vss vss {xmirror_p xref_n}}
         {mos xmirror_cp xmirror_cp casc_p ib_csa vss vss}
         {mos xsleep_n xsleep_n ib_csa bias_en_n vss vss}
-        {mos xref_p xref_p bias_p bias_p vdd vdd}
         {mos xmirror_cn xmirror_cn casc_bias bias_p vdd vdd}
         {mos xsleep_p xsleep_p bias_p bias_en vdd vdd}
         {mos xdiode_cp xdiode_cp casc_p casc_p vdd vdd}
@@ -615,7 +614,7 @@ set rows {
         {input_device}
         {mos xcasc_n xcasc_n out1 casc_n fold vss}
         {mos xcasc_p xcasc_p out1 casc_p load vdd}
-        {mos xload xload load load_gate vdd vdd}
+        {group xload {xload xref_p} {xload load xref_p bias_p} {xload load_gate xref_p bias_p} vdd vdd {xload xload xload xload xload xload xload xload xload xload xload xref_p xref_p xload xload xload xload xload xload xload xload xload xload xload}}
         {mos xclamp xclamp out1 bias_en vdd vdd}
         {mos xhold_n1 xhold_n1 in hold hold_mid vss}
         {mos xhold_n2 xhold_n2 hold_mid hold out1 vss}
