@@ -212,6 +212,8 @@ proc fet {instance model width length fingers columns gates body x y} {
     set cy [snapped [expr {($by1 + $by2) / 2.0}]]
     set pitch [expr {$length + 0.29}]
     set half [expr {$finger / 2.0}]
+
+    # centre of the kit's upper poly contact pads
     if {[string match p* $model]} { set pad [expr {$cy + $half + 0.32}] } \
         else { set pad [expr {$cy + $half + 0.275}] }
     set terms {}
@@ -264,7 +266,6 @@ proc fet {instance model width length fingers columns gates body x y} {
 
 # A transistor of the size table with alternating source and drain columns
 proc mos {name instance d g s b x y} {
-    global sizes
     foreach {model width length fingers} [lookup $name] {}
     set columns {}
     for {set i 0} {$i <= $fingers} {incr i} {
@@ -306,7 +307,7 @@ proc group {instance names drains gate_of source body sequence x y} {
         }
         if {$fits} break
     }
-    if {!$fits} { error "$instance: no drain column may serve two devices" }
+    if {!$fits} { error "$instance: the sequence puts two devices on one drain column" }
     set gates {}
     foreach owner $sequence { lappend gates [dict get $gate_of $owner] }
     return [fet $instance $model [expr {$finger * $fingers}] $length $fingers $columns $gates $body $x $y]
@@ -515,7 +516,6 @@ proc single_mim {name top bottom x y} {
 # it joins.
 
 proc input_device {x y} {
-    global sizes
     foreach {model width length fingers} [lookup xinput] {}
     set finger [expr {double($width) / $fingers}]
     # two dummy fingers at each end, gate and both sides at vdd
