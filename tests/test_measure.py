@@ -381,6 +381,21 @@ def test_loop_without_crossing_fails():
         measure.phase_margin(frequency, [two_pole(f) for f in frequency])
 
 
+def test_core_loop_reads_the_charge_amplifier_alone(tmp_path):
+    frequency = [10 ** (3 + k / 40) for k in range(241)]
+    with open(tmp_path / "loop_v.txt", "w") as voltages, open(tmp_path / "loop_i.txt", "w") as currents:
+        for f in frequency:
+            gain = two_pole(f)
+            forward, ret = 1 / (1 + gain), -gain / (1 + gain)
+            voltages.write(f"{f} {forward.real} {forward.imag} {f} {ret.real} {ret.imag}\n")
+            currents.write(f"{f} 1 0\n")
+    figures = dict(measure.core_loop(tmp_path))
+    expected = 180 - math.degrees(math.atan(0.786e6 / 1e3)) - math.degrees(math.atan(0.786))
+    assert set(figures) == {"pm_csa_deg", "fc_csa_mhz"}
+    assert figures["pm_csa_deg"] == pytest.approx(expected, abs=0.3)
+    assert figures["fc_csa_mhz"] == pytest.approx(0.786, rel=0.01)
+
+
 def test_tian_probes_give_the_return_ratio(tmp_path):
     deck = os.path.join(os.path.dirname(__file__), "cases", "loop_known.sp")
     subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, check=True,
