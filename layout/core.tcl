@@ -95,11 +95,10 @@ set spine_width 0.5
 set margin      0.8
 
 # Spine order from left to right, which is also the order of the tracks in
-# every channel. The charge input and the first output sit far apart, vss
-# lies between the charge input and the test input, and vdd between the
-# outputs and the control lines.
+# every channel. The charge input sits between vss and vdd, far from the
+# first output and the control lines.
 set spine_order {
-    in in_amp vss test vgf ib_csa ib_int vref sum sum_amp out2 out1 vdd
+    vss in in_amp vdd test vgf ib_csa ib_int vref sum sum_amp out2 out1
     bias_en bias_en_n hold hold_n code0_n code1_n code2_n code0 code1 code2
 }
 set ports {
@@ -512,8 +511,9 @@ proc single_mim {name top bottom x y} {
 
 # Rows are listed from the bottom up. Each item is a builder and its arguments,
 # and every row drops its terminals into a channel of metal 3 tracks below it.
-# The integrator shares the top row with the capacitors and resistors that
-# it joins.
+# The hold switches and the integrator share the top row with the capacitors
+# and resistors that they join, which keeps the charge input out of the
+# lower channels.
 
 proc input_device {x y} {
     foreach {model width length fingers} [lookup xinput] {}
@@ -616,16 +616,16 @@ set rows {
         {mos xcasc_p xcasc_p out1 casc_p load vdd}
         {group xload {xload xref_p} {xload load xref_p bias_p} {xload load_gate xref_p bias_p} vdd vdd {xload xload xload xload xload xload xload xload xload xload xload xref_p xref_p xload xload xload xload xload xload xload xload xload xload xload}}
         {mos xclamp xclamp out1 bias_en vdd vdd}
-        {mos xhold_n1 xhold_n1 in hold hold_mid vss}
-        {mos xhold_n2 xhold_n2 hold_mid hold out1 vss}
-        {mos xhold_p1 xhold_p1 in hold_n hold_mid vdd}
-        {mos xhold_p2 xhold_p2 hold_mid hold_n out1 vdd}
-        {mos xhold_dummy xhold_dummy in hold_n in vss}
     }
     {
         {reset_array}
     }
     {
+        {mos xhold_n1 xhold_n1 in hold hold_mid vss}
+        {mos xhold_n2 xhold_n2 hold_mid hold out1 vss}
+        {mos xhold_p1 xhold_p1 in hold_n hold_mid vdd}
+        {mos xhold_p2 xhold_p2 hold_mid hold_n out1 vdd}
+        {mos xhold_dummy xhold_dummy in hold_n in vss}
         {mim_array capacitor_plan}
         {single_mim XCc stage1 comp}
         {resistor XRi0 XRi0 sum ri1 vss}
@@ -723,8 +723,8 @@ set channel_nets {}
 foreach row $rows {
     set nets {}
     foreach item $row { lappend nets {*}[item_nets $item] }
-    # a vss track beside the charge input shields it from the tracks above
-    if {"in" in $nets} { lappend nets vss }
+    # supply tracks on both sides shield the charge input
+    if {"in" in $nets} { lappend nets vss vdd }
     lappend channel_nets [lsort -unique -command by_rank [lsort -unique $nets]]
 }
 
