@@ -31,7 +31,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all setup rtl synth layout picture op function unit test clean
 
-all: rtl synth
+all: rtl synth layout
 
 # -----------------------------------------------------------------------------
 # Tools
