@@ -192,7 +192,7 @@ proc passive {name} {
 # finger. Every column drops a metal 2 riser from its middle. Gate net k is
 # gathered on a metal 2 line 0.8 k um above the top poly contacts and leaves
 # on the left. The ring is tied on its right side.
-proc fet {instance model width length fingers columns gates body x y} {
+proc fet {instance model width length fingers columns gates body x y {straps 0}} {
     global gate_pitch
     if {[llength $columns] != $fingers + 1 || [llength $gates] != $fingers} {
         error "$instance: $fingers fingers need [expr {$fingers + 1}] columns and $fingers gates"
@@ -228,6 +228,19 @@ proc fet {instance model width length fingers columns gates body x y} {
     set ring_left [expr {$bx1 + 0.18}]
     set top $by2
     set k 0
+    if {$straps} {
+        # Metal 1 straps on both rows of poly contacts, joined on the left,
+        # leave metal 2 free for the risers of a device stacked above.
+        set riser_x [expr {$ring_left - 0.4}]
+        set last [expr {$cx + ($fingers - 0.5 - $fingers / 2.0) * $pitch}]
+        foreach row [list $pad [expr {2 * $cy - $pad}]] {
+            rect metal1 [expr {$riser_x - 0.13}] [expr {$row - 0.115}] [expr {$last + 0.13}] [expr {$row + 0.115}]
+        }
+        rect metal1 [expr {$riser_x - 0.13}] [expr {2 * $cy - $pad - 0.115}] [expr {$riser_x + 0.13}] [expr {$pad + 0.115}]
+        lappend terms [list $riser_x $pad [lindex $gates 0] metal1]
+        set gate_nets {}
+        set k 1
+    }
     foreach net $gate_nets {
         set line_y [expr {$pad + $gate_pitch * $k}]
         set riser_x [expr {$ring_left - 0.4 - $gate_pitch * $k}]
@@ -338,7 +351,35 @@ proc piece {name part parts d g s b x y} {
         lappend columns [expr {$i % 2 ? $d : $s}]
     }
     set finger [expr {double($width) / $fingers}]
-    return [fet ${name}_$part $model [expr {$finger * $share}] $length $share $columns [lrepeat $share $g] $b $x $y]
+    return [fet ${name}_$part $model [expr {$finger * $share}] $length $share $columns [lrepeat $share $g] $b $x $y 1]
+}
+
+# A long device as pieces stacked with their columns aligned, the widest at
+# the bottom. A riser from an upper piece passes over the vias of the same
+# column below, which carry the same net, and the gate straps are joined on
+# the left.
+proc stack {name parts d g s b x y} {
+    set items {}
+    for {set part 0} {$part < $parts} {incr part} {
+        set item [piece $name $part $parts $d $g $s $b $x $y]
+        lappend items $item
+        set y [expr {[dict get $item y2] + 0.3}]
+    }
+    set gate_x [lindex [lsearch -inline -index 3 [dict get [lindex $items 0] terms] metal1] 0]
+    set gate_low [lindex [lsearch -inline -index 3 [dict get [lindex $items 0] terms] metal1] 1]
+    set gate_high [lindex [lsearch -inline -index 3 [dict get [lindex $items end] terms] metal1] 1]
+    rect metal1 [expr {$gate_x - 0.13}] $gate_low [expr {$gate_x + 0.13}] $gate_high
+    via1_at $gate_x $gate_high h
+    set terms {}
+    foreach item $items {
+        foreach term [dict get $item terms] {
+            if {[lindex $term 3] ne "metal1"} { lappend terms $term }
+        }
+    }
+    lappend terms [list $gate_x $gate_high $g metal2]
+    set joined [joined $items]
+    dict set joined terms $terms
+    return $joined
 }
 
 # Footprint and terminals of several items side by side
@@ -599,16 +640,7 @@ set rows {
         {mos xcap_c xcap_c vss casc_n vss vss}
     }
     {
-        {piece xsink 0 4 fold sink_gate vss vss}
-    }
-    {
-        {piece xsink 1 4 fold sink_gate vss vss}
-    }
-    {
-        {piece xsink 2 4 fold sink_gate vss vss}
-    }
-    {
-        {piece xsink 3 4 fold sink_gate vss vss}
+        {stack xsink 4 fold sink_gate vss vss}
     }
     {
         {input_device}
@@ -655,7 +687,7 @@ proc item_nets {item} {
         mos          { return [lrange $item 3 6] }
         group -
         interleave   { return [concat [dict values [lindex $item 3]] [dict values [lindex $item 4]] [lrange $item 5 6]] }
-        piece        { return [lrange $item 4 7] }
+        stack        { return [lrange $item 3 6] }
         resistor     { return [lrange $item 3 5] }
         single_mim   { return [lrange $item 2 3] }
         input_device { return {vdd fold in_amp} }
