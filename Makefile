@@ -29,9 +29,9 @@ OP_CELLS_bias   := cells/bias.sp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup rtl synth layout picture op function unit test crossings clean
+.PHONY: all setup rtl synth layout extract picture op function unit test crossings clean
 
-all: rtl synth layout
+all: rtl synth layout extract
 
 # -----------------------------------------------------------------------------
 # Tools
@@ -80,6 +80,17 @@ $(BUILD)/layout/core.gds: layout/core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(@D)/magic.log 2>&1
 	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+# Magic extracts each finger as a device of its own. The channel simulates
+# the extraction with the fingers merged back into the schematic's devices,
+# which runs several times faster and computes the same.
+extract: $(BUILD)/extracted/core_merged.spice
+
+$(BUILD)/extracted/core.spice: $(BUILD)/layout/core.gds signoff/core.toml cells/core.sp cells/csa.sp cells/reset.sp cells/pz.sp
+	$(SIGNOFF) extract signoff/core.toml core
+
+$(BUILD)/extracted/core_merged.spice: $(BUILD)/extracted/core.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py cells/core.sp core $< $@
 
 # The picture needs the KLayout module, which $(PYTHON_EXE) provides.
 picture: doc/core_layout.png

@@ -100,6 +100,12 @@ def compose(deck, root, header, netlist, kit, params):
 # Runs
 # -----------------------------------------------------------------------------
 
+def write_spiceinit(folder):
+    """ngspice's start-up file for the runs in `folder`: one thread."""
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+
+
 def run(text, folder, name):
     """Runs one deck in batch and returns its output."""
     deck = os.path.join(folder, f"{name}.sp")
@@ -141,8 +147,7 @@ def main(arguments):
         return 2
     root = os.getcwd()
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+    write_spiceinit(folder)
     try:
         code = tuned_code(run(compose(TUNING_DECK, root, header, netlist, kit, {}), folder, "tuning"))
         run(compose(deck, root, header, netlist, kit, {"code": code}), folder, "run")

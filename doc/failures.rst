@@ -176,3 +176,91 @@ ngspice's default truncation-error tolerance (trtol of 7) let the latches'
 nodes drift between coarse steps. The supply bench sets trtol to 1, as ngspice
 does by itself for the XSPICE benches, and prints its currents only when the
 sequencer holds the expected state over each window.
+
+5.6 Co-simulation that cannot start twice
+-----------------------------------------
+A deck that ran the tuning transient with the RTL sequencer in d_cosim and then
+an operating point or .noise at the tuned code lost its run: Icarus cannot
+start the same simulation again, so d_cosim reported mismatched port counts at
+the second analysis, and sign-off voids a run on such a message. hit and leak
+now take the code and measure in one transient. noise runs the tuning deck and
+the noise deck as two ngspice runs of one command bench (benches/tuned_run.py).
+
+5.7 Tight truncation tolerance in every channel transient
+---------------------------------------------------------
+With any XSPICE device in a deck, ngspice lowers trtol to 1 for the whole run.
+A hit transient with the tuner in the deck took twice as long as one without.
+The decks whose logic is co-simulated set xtrtol to 7, which gives the
+channel's analog nodes their usual tolerance. The kit-cell sequencer keeps
+trtol at 1 (note 5.5).
+
+5.8 Kit-cell sequencer beside the channel
+-----------------------------------------
+With the tuning logic the synthesised sequencer grew to 132 cells, and the
+supply bench with those cells beside the channel did not finish within 30
+minutes: each Newton iteration loaded about 1,500 kit transistors at trtol of 1.
+The logic was cut to 110 cells by timing the replica with the hold counter
+itself. The supply bench now takes the channel's currents from a run with the
+RTL sequencer and the logic's from a short run of the kit-cell sequencer alone
+(benches/supply_run.py).
+
+6. Layout
+=========
+
+6.1 Top cell renamed by the save
+--------------------------------
+Saving the Magic cell under build/layout renamed the top cell, so sign-off
+found no cell core in the GDS. The script writes GDS only.
+
+6.2 One-piece resistors shorted by their riser
+----------------------------------------------
+Both ends of a one-piece resistor lie on one vertical line, so the riser from
+the top end shorted ri1 to ri2 and comp to out2. The top end now leaves
+sideways before it turns down.
+
+6.3 Design-rule errors of the first cut
+---------------------------------------
+Via2 may not sit under the MIM layer, so the bottom plates are reached through
+metal-3 tabs below each unit. Via2 needs more metal-2 enclosure, so its pads
+are 0.28 by 0.37 um. On the 0.15 um gates the metal-1 and metal-2 spacing and
+the metal-1 area failed, and the via pads now run along their strip. The MIM
+layer must keep 1.34 um from unrelated metal 3, so the array's row pitch grew
+by 1 um.
+
+6.4 Wire capacitance across Cf
+------------------------------
+The first cut put 30 fF between in and out1, about 10% of Cf, because a
+metal-5 lane over another unit's plate couples 6 to 8 fF per crossing. Cf and
+Ct now leave on a metal-4 lane in the gap beside them, the units above Cf leave
+upwards, and the input's tracks have vss and vdd on both sides. The
+extraction gives 15.8 fF between in and out1, of which 1.9 fF is routing.
+Magic adds 13.6 fF between the plates of every unit MIM (item 6.7), which
+keeps the capacitor ratios.
+
+6.5 Finger widths unlike the schematic
+--------------------------------------
+The first cut drew the sink in 8.08 um fingers and split the mirror references
+into 0.5 um fingers. Narrow-width effects moved out1 - in at 10 pA from 2.65
+to 3.82 mV and the INL from 0.15 to 0.40%. Every finger is now drawn at the
+schematic's W/nf, and the sink is four stacked pieces.
+
+6.6 Vias off the grid
+---------------------
+Resistor pieces with a half-length of 45.9125 um put via centres off the
+5 nm grid. Magic clipped those vias and dropped their cuts, which opened ri2,
+ri3 and out2. Every via centre is snapped to the grid.
+
+6.7 Loop bench refusing the extracted core
+------------------------------------------
+With the extracted core the charge amplifier's loop at 2 nA reads -90.8
+degrees at 100 Hz, which the loop measurement takes for positive feedback.
+The loop sweeps start at 10 Hz.
+
+6.8 Extracted fingers as separate devices
+-----------------------------------------
+Magic extracts every finger as a device of its own, 452 transistors where the
+schematic has 85, and a channel transient on that netlist took 2.7 times as
+long as on the same netlist with the fingers merged, with the same figures to
+four digits (hit at tt, 10 pA). The channel configurations simulate the
+extraction with its fingers merged into the schematic's devices
+(scripts/merge_fingers.py, make extract).

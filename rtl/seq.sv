@@ -48,10 +48,7 @@ module seq #(
     logic [COUNT_WIDTH-1:0] count;
     logic [COUNT_WIDTH-1:0] last;
     logic [1:0]             tuned_sync;
-    logic [COUNT_WIDTH-1:0] tune_count;
-    logic                   tune_done;
-    logic                   code_load;
-    logic [2:0]             code_next;
+    logic                   tune_end;
 
     // ------------------------------------------------------------------------
     // Clock gate and synchroniser
@@ -128,52 +125,37 @@ module seq #(
     // ------------------------------------------------------------------------
 
     // Code k puts (0.76 + 0.08 k) R_nom in each tapped resistor, so it takes
-    // the RC factor (count / TUNE_NOMINAL) back to within half a step of 1.
-    // Bound k is the largest count for which code k or more is right.
-    function automatic logic [2:0] code_for(input logic [COUNT_WIDTH-1:0] cycles);
+    // the RC factor (cycles / TUNE_NOMINAL) back to within half a step of 1.
+    // Bound k is the largest hold count at the trip for which code k or more
+    // is right, TUNE_START + 1 of those cycles having passed before release.
+    function automatic logic [2:0] code_for(input logic [COUNT_WIDTH-1:0] held);
         code_for = 3'd0;
         for (int k = 1; k <= 7; k++) begin
-            if (cycles <= TUNE_LATENCY + (TUNE_NOMINAL * 100) / (72 + 8 * k)) code_for = code_for + 3'd1;
+            if (held <= TUNE_START + 1 + TUNE_LATENCY + (TUNE_NOMINAL * 100) / (72 + 8 * k))
+                code_for = code_for + 3'd1;
         end
     endfunction
+
+    // The replica runs from TUNE_START until the comparator trips or hold
+    // ends. One that never trips is the slowest RC, so it takes code 0.
+    assign tune_end = (state == HOLD) && tune && (tuned_sync[1] || count == HOLD_LAST);
 
     always_ff @(posedge gated_clk or posedge awake_n) begin
         if (awake_n) begin
             tuned_sync <= 2'b00;
             tune       <= 1'b0;
-            tune_count <= '0;
-            tune_done  <= 1'b0;
-            code_load  <= 1'b0;
-            code_next  <= CODE_CENTRE;
         end else begin
             tuned_sync <= {tuned_sync[0], tuned};
-            code_load  <= 1'b0;
-            if (tune) tune_count <= tune_count + 1'b1;
-
-            // A replica that never trips is the slowest RC, so it takes code 0.
-            if (state == HOLD && !tune_done) begin
-                if (tune && tuned_sync[1]) begin
-                    tune      <= 1'b0;
-                    tune_done <= 1'b1;
-                    code_load <= 1'b1;
-                    code_next <= code_for(tune_count);
-                end else if (count == HOLD_LAST) begin
-                    tune      <= 1'b0;
-                    tune_done <= 1'b1;
-                    code_load <= 1'b1;
-                    code_next <= 3'd0;
-                end else if (count == TUNE_START) begin
-                    tune <= 1'b1;
-                end
-            end
+            if (tune_end)                                tune <= 1'b0;
+            else if (state == HOLD && count == TUNE_START) tune <= 1'b1;
         end
     end
 
     // The code survives sleep, so that the channel wakes at its last code,
     // and only rst_n returns it to the centre.
     always_ff @(posedge gated_clk or negedge rst_n) begin
-        if (!rst_n)         code <= CODE_CENTRE;
-        else if (code_load) code <= code_next;
+        if (!rst_n)        code <= CODE_CENTRE;
+        else if (tune_end) code <= tuned_sync[1] ? code_for(count) : 3'd0;
     end
 
 endmodule
