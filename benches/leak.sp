@@ -24,22 +24,26 @@ Cload      out 0 2p
 * Leakage step and charges
 * -----------------------------------------------------------------------------
 
-* The pixel's 10 pA rises by 1.99 nA at 35 us over 1 us. The second charge
-* waits until 115 us, once out1 has climbed and the reset device carries the
+* The pixel's 10 pA rises by 1.99 nA at 30 us over 1 us. The second charge
+* waits until 110 us, once out1 has climbed and the reset device carries the
 * new leakage, which the reported reset share confirms.
-Ileak  in 0 pwl(0 0 35u 0 36u 1.99n)
+Ileak  in 0 pwl(0 0 30u 0 31u 1.99n)
 Vcharge charge 0 pwl(
 +   0       0
 +   25u     0   25.01u  40m   25.1u   40m   25.11u  0
-+   115u    0   115.01u 40m   115.1u  40m   115.11u 0 )
++   110u    0   110.01u 40m   110.1u  40m   110.11u 0 )
 Gcharge in 0 charge 0 1u
+
+* KLU factors the channel's matrix about a fifth faster than the default
+* solver, with the same figures. .noise stays on the default, which KLU breaks.
+.option klu
 
 .control
 save out charge in xchannel.xopen.xcore.out1 code0_i code1_i code2_i
 
 * The co-simulation sets no tolerance of its own on the analog nodes.
 set xtrtol=7
-tran 5n 125u
+tran 5n 120u
 let feedback = v(xchannel.xopen.xcore.out1) - v(in)
 wrdata wave.txt v(out) v(charge) feedback
 

@@ -60,6 +60,10 @@ Iinj7 0 y7 dc 0 ac 0
 * The sweep starts at 10 Hz because the charge amplifier's loop at 2 nA on
 * the extracted core passes -90 degrees near 100 Hz, where the phase check
 * would take it for positive feedback.
+* KLU factors the channel's matrix about a fifth faster than the default
+* solver, with the same figures. .noise stays on the default, which KLU breaks.
+.option klu
+
 .control
 save y1 x1 y2 x2 y3 x3 y4 x4 y5 x5 y6 x6 y7 x7
 + vinj1#branch vinj2#branch vinj3#branch vinj4#branch vinj5#branch vinj6#branch vinj7#branch

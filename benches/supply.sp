@@ -17,6 +17,10 @@ Xchannel   in test out hold_i bias_en_i tune_i code0_i code1_i code2_i tuned vdd
 Rtest      test 0 50
 Cload      out 0 2p
 
+* KLU factors the channel's matrix about a fifth faster than the default
+* solver, with the same figures. .noise stays on the default, which KLU breaks.
+.option klu
+
 .control
 save vdd vdd#branch hold_i bias_en_i
 tran 5n 25u

@@ -107,18 +107,26 @@ def write_spiceinit(folder):
 
 
 def run(text, folder, name):
-    """Runs one deck in batch and returns its output."""
+    """Runs one deck in batch and returns what it printed.
+
+    Standard error goes to a file of its own, because ngspice's notes there
+    can land in the middle of a printed line.
+    """
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
+    errors = os.path.join(folder, f"{name}.err")
     with open(deck, "w") as handle:
         handle.write(text)
-    with open(log, "w") as output:
+    with open(log, "w") as output, open(errors, "w") as error_output:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                stdout=output, stderr=subprocess.STDOUT)
+                                stdout=output, stderr=error_output)
     with open(log) as handle:
         printed = handle.read()
-    if result.returncode != 0 or re.search(r"^Error|\berror:", printed, re.MULTILINE | re.IGNORECASE):
-        raise RunError(f"ngspice failed on {deck}, see {log}")
+    with open(errors) as handle:
+        complaints = handle.read()
+    if result.returncode != 0 or any(re.search(r"^Error|\berror:", text, re.MULTILINE | re.IGNORECASE)
+                                     for text in (printed, complaints)):
+        raise RunError(f"ngspice failed on {deck}, see {log} and {errors}")
     return printed
 
 

@@ -11,6 +11,10 @@ Vdd        vdd 0 {vdd}
 Xstimulus  clk rst_n en 0 wake_stimulus twake=1u
 Xtuner     clk rst_n en code0 code1 code2 ready vdd 0 tuner
 
+* KLU factors the channel's matrix about a fifth faster than the default
+* solver, with the same figures. .noise stays on the default, which KLU breaks.
+.option klu
+
 .control
 save code0 code1 code2 xtuner.tune_i xtuner.xreplica.xtuning.ramp xtuner.xreplica.xtuning.thr xtuner.tuned
 tran 5n 14u
