@@ -33,9 +33,36 @@ XMob  ib_buf   pgate     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8       l=4 
 *------------------------------------------------------------------------------
 * vref replica
 *------------------------------------------------------------------------------
-XMvr  vref     vref      vdd     vdd  sky130_fd_pr__pfet_01v8     w=11.1    l=0.5     ad=3.219  as=3.219  pd=22.78  ps=22.78  $ input device density, 0.45 uA/um
+XMvr  vreplica vreplica  vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.55   l=0.5     ad=3.06   as=3.06   pd=21.66  ps=21.66  $ input device density at the 4.75 uA left after the filter trickle
 XMnvr vsink    ngate     vss     vss  sky130_fd_pr__nfet_01v8     w=40      l=2       nf=20     ad=11.6   as=11.6   pd=91.6   ps=91.6  $ copy of XMn1, 1:1
-XMc3  vref     cascode   vsink   vss  sky130_fd_pr__nfet_01v8     w=10      l=1       ad=2.9    as=2.9    pd=20.58  ps=20.58  $ same Vds as XMn1, removes 9 % DIBL error
+XMc3  vreplica cascode   vsink   vss  sky130_fd_pr__nfet_01v8     w=10      l=1       ad=2.9    as=2.9    pd=20.58  ps=20.58  $ same Vds as XMn1, removes 9 % DIBL error
+
+*------------------------------------------------------------------------------
+* vref filter
+*------------------------------------------------------------------------------
+* The replica passes the noise of the beta multiplier, and the integrator
+* raises vref noise by 1 + N Cf / Ci, so vref is filtered near 50 Hz. Each
+* filter device is held in weak inversion by a replica on a 250 nA trickle,
+* which gives 130 Mohm to 1.4 Gohm each over the corners.
+XVt   vfilter  ngate     vss     vss  sky130_fd_pr__nfet_01v8     w=2       l=2       ad=0.58   as=0.58   pd=4.58   ps=4.58  $ one finger of XMn1, 250 nA
+XVr   vfilter  vfilter   vreplica vreplica sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5     nf=4      ad=2.9    as=4.35   pd=21.16  ps=31.74  $ weak inversion, 1600 times the W/L of one filter device
+XVf1  vmid     vfilter   vreplica vreplica sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20     ad=0.145  as=0.145  pd=1.58   ps=1.58  $ long, high resistance
+XVf2  vref     vfilter   vmid    vreplica sky130_fd_pr__pfet_01v8_lvt w=0.5   l=20      ad=0.145  as=0.145  pd=1.58   ps=1.58  $ long, high resistance
+XVc1  vdd      vref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=20      l=20      ad=5.8    as=5.8    pd=40.58  ps=40.58  $ 3.4 pF, inverted at the Vsg of the input device
+XVc2  vdd      vref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=20      l=20      ad=5.8    as=5.8    pd=40.58  ps=40.58  $ 3.4 pF
+XVc3  vdd      vref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=20      l=20      ad=5.8    as=5.8    pd=40.58  ps=40.58  $ 3.4 pF
+
+* The bias block sees no hold, so a timer bypasses the filter for about 20 us
+* after the bias starts. Its ramp runs from a bias copy and is reset asleep.
+XTc   settle   pgate     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5     l=20      ad=0.145  as=0.145  pd=1.58   ps=1.58  $ about 60 nA from the pgate line
+XTcap vdd      settle    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=10      l=20      ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 1.7 pF, inverted over the whole ramp
+XTr   settle   bias_en_n vss     vss  sky130_fd_pr__nfet_01v8     w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ timer reset asleep
+XTip  bypass   settle    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42    l=2       ad=0.122  as=0.122  pd=1.42   ps=1.42  $ long, limits the current while the ramp crosses
+XTin  bypass   settle    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42    l=2       ad=0.122  as=0.122  pd=1.42   ps=1.42  $ long, limits the current while the ramp crosses
+XTop  bypass_n bypass    vdd     vdd  sky130_fd_pr__pfet_01v8     w=1       l=0.15    ad=0.29   as=0.29   pd=2.58   ps=2.58  $ minimum inverter
+XTon  bypass_n bypass    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42    l=0.15    ad=0.122  as=0.122  pd=1.42   ps=1.42  $ minimum inverter
+XVbn  vreplica bypass    vref    vss  sky130_fd_pr__nfet_01v8     w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ charges the filter within 1 us
+XVbp  vreplica bypass_n  vref    vdd  sky130_fd_pr__pfet_01v8     w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ charges the filter within 1 us
 
 *------------------------------------------------------------------------------
 * vgf offset node
@@ -103,7 +130,7 @@ XBn2  vgf      bmirror   vss     vss  sky130_fd_pr__nfet_01v8     w=8       l=4 
 *------------------------------------------------------------------------------
 XEp   pgate    bias_en   vdd     vdd  sky130_fd_pr__pfet_01v8     w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ off rail for every PMOS mirror
 XEn   ngate    bias_en_n vss     vss  sky130_fd_pr__nfet_01v8     w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ off rail for every NMOS mirror
-XEvr  vref     bias_en   vdd     vdd  sky130_fd_pr__pfet_01v8     w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ vref to vdd asleep
+XEvr  vreplica bias_en   vdd     vdd  sky130_fd_pr__pfet_01v8     w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ vref to vdd asleep
 XEvg  vgf      bias_en   vdd     vdd  sky130_fd_pr__pfet_01v8     w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ vgf to vdd asleep
 XErg  rgate    bias_en   vdd     vdd  sky130_fd_pr__pfet_01v8     w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ holds XMpr off
 XEur  vgfr     bias_en_n vss     vss  sky130_fd_pr__nfet_01v8     w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ replica node starts low
