@@ -55,7 +55,7 @@ XVc3  vdd      vref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=20      l=20
 * The bias block sees no hold, so a timer bypasses the filter for about 20 us
 * after the bias starts. Its ramp runs from a bias copy and is reset asleep.
 XTc   settle   pgate     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5     l=20      ad=0.145  as=0.145  pd=1.58   ps=1.58  $ about 60 nA from the pgate line
-XTcap vdd      settle    vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=10      l=20      ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 1.7 pF, inverted over the whole ramp
+XTcap settle   vss       sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8  $ 1.7 pF, to vss so that a supply ramp leaves the timer at zero
 XTr   settle   bias_en_n vss     vss  sky130_fd_pr__nfet_01v8     w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ timer reset asleep
 XTip  bypass   settle    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42    l=2       ad=0.122  as=0.122  pd=1.42   ps=1.42  $ long, limits the current while the ramp crosses
 XTin  bypass   settle    vss     vss  sky130_fd_pr__nfet_01v8     w=0.42    l=2       ad=0.122  as=0.122  pd=1.42   ps=1.42  $ long, limits the current while the ramp crosses
