@@ -29,4 +29,9 @@ XMc   out  pgate vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=13.9 as=13.9 
 * Body tied to the source in its own well, so the gain has no body-effect loss.
 XMf   vss  out3  out out sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=48.6 ps=48.6  $ wide for low Vsg and headroom of XMc
 
+* The follower's white noise reaches out up to gm / C, so its integral is near
+* kT / C. A capacitor of its own at out lowers it and leaves the band far above
+* the shaper's.
+XCo   out  vss sky130_fd_pr__cap_mim_m3_1 w=44.2 l=44.2                                              $ 4 pF, beside the 2 pF sampler
+
 .ends buffer
