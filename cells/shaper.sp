@@ -70,50 +70,82 @@ XS22  r23  code2_n nb  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 * The resistors set K at DC with the bottom at vref, and the capacitors set the
 * same ratio above 36 kHz (Rf Cf = Rg Cg = 4.9 us), so the noise of the
 * resistors and of the reference buffer is filtered out of the shaper's band.
-* A longer time constant would be quieter but would slow the wake-up.
-XRf1  sko  rf1  vss sky130_fd_pr__res_high_po_0p35 l=233.5  $ 233 kOhm unit
-XRf2  rf1  rf2  vss sky130_fd_pr__res_high_po_0p35 l=233.5  $ 233 kOhm unit
-XRf3  rf2  rf3  vss sky130_fd_pr__res_high_po_0p35 l=233.5  $ 233 kOhm unit
-XRf4  rf3  rf4  vss sky130_fd_pr__res_high_po_0p35 l=233.5  $ 233 kOhm unit
-XRf5  rf4  rf5  vss sky130_fd_pr__res_high_po_0p35 l=233.5  $ 233 kOhm unit
-XRf6  rf5  rf6  vss sky130_fd_pr__res_high_po_0p35 l=233.5  $ 233 kOhm unit
-XRf7  rf6  fb  vss sky130_fd_pr__res_high_po_0p35 l=233.5  $ 233 kOhm unit
+* A longer time constant would be quieter but would slow the wake-up. The
+* divider's noise at sko is near kT K / Cf whatever the resistors, so Cf is
+* made large and the resistors small.
+XRf1  sko  rf1  vss sky130_fd_pr__res_high_po_0p35 l=116.75  $ 117 kOhm unit
+XRf2  rf1  rf2  vss sky130_fd_pr__res_high_po_0p35 l=116.75  $ 117 kOhm unit
+XRf3  rf2  rf3  vss sky130_fd_pr__res_high_po_0p35 l=116.75  $ 117 kOhm unit
+XRf4  rf3  rf4  vss sky130_fd_pr__res_high_po_0p35 l=116.75  $ 117 kOhm unit
+XRf5  rf4  rf5  vss sky130_fd_pr__res_high_po_0p35 l=116.75  $ 117 kOhm unit
+XRf6  rf5  rf6  vss sky130_fd_pr__res_high_po_0p35 l=116.75  $ 117 kOhm unit
+XRf7  rf6  fb   vss sky130_fd_pr__res_high_po_0p35 l=116.75  $ 117 kOhm unit
 
-XRg1  fb  rg1  vss sky130_fd_pr__res_high_po_0p35 l=233.5  $ 233 kOhm unit
-XRg2  rg1  rg2  vss sky130_fd_pr__res_high_po_0p35 l=233.5  $ 233 kOhm unit
-XRg3  rg2  ref  vss sky130_fd_pr__res_high_po_0p35 l=233.5  $ 233 kOhm unit
+XRg1  fb   rg1  vss sky130_fd_pr__res_high_po_0p35 l=116.75  $ 117 kOhm unit
+XRg2  rg1  rg2  vss sky130_fd_pr__res_high_po_0p35 l=116.75  $ 117 kOhm unit
+XRg3  rg2  ref  vss sky130_fd_pr__res_high_po_0p35 l=116.75  $ 117 kOhm unit
 
-XCf1   sko  fb sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCf2   sko  fb sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCf3   sko  fb sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCf4   sko  fb sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCf5   sko  fb sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCf6   sko  fb sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCf7   sko  fb sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCf8   sko  fb sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCf9   sko  fb sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf1   sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf2   sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf3   sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf4   sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf5   sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf6   sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf7   sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf8   sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf9   sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf10  sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf11  sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf12  sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf13  sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf14  sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf15  sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf16  sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf17  sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCf18  sko  fb  sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
-XCg1   fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg2   fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg3   fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg4   fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg5   fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg6   fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg7   fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg8   fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg9   fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg10  fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg11  fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg12  fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg13  fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg14  fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg15  fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg16  fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg17  fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg18  fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg19  fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg20  fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCg21  fb  vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg1   fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg2   fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg3   fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg4   fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg5   fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg6   fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg7   fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg8   fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg9   fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg10  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg11  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg12  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg13  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg14  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg15  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg16  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg17  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg18  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg19  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg20  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg21  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg22  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg23  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg24  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg25  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg26  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg27  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg28  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg29  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg30  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg31  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg32  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg33  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg34  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg35  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg36  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg37  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg38  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg39  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg40  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg41  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCg42  fb   vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 *-------------------------------------------------------------------------------
 * Bias, 5 uA in
