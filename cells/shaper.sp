@@ -181,8 +181,8 @@ XMs4  rst1   bias_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 *-------------------------------------------------------------------------------
 XMt   tail   pbias  vdd  vdd  sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=25.2 ps=25.2  $ 4 units, 20 uA for low input noise
 * LVT pair because nb falls to 0.35 V at ss_cold.
-XMi1  mirror fb   tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=23.2 as=23.2 pd=97.2 ps=97.2  $ wide and short for gm in weak inversion, as white noise dominates
-XMi2  stage1 nb    tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=23.2 as=23.2 pd=97.2 ps=97.2  $ wide and short for gm in weak inversion, as white noise dominates
+XMi1  mirror fb   tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=11.6 as=11.6 pd=48.6 ps=48.6  $ weak inversion for gm, area for 1/f noise
+XMi2  stage1 nb    tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=11.6 as=11.6 pd=48.6 ps=48.6  $ weak inversion for gm, area for 1/f noise
 XMl1  mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2    $ low gm for noise, Vgs low enough for 0.35 V in
 XMl2  stage1 mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2    $ low gm for noise, Vgs low enough for 0.35 V in
 
