@@ -33,7 +33,7 @@ XMob  ib_buf   pgate     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=8       l=4 
 *------------------------------------------------------------------------------
 * vref replica
 *------------------------------------------------------------------------------
-XMvr  vreplica vreplica  vdd     vdd  sky130_fd_pr__pfet_01v8     w=10.55   l=0.5     ad=3.06   as=3.06   pd=21.66  ps=21.66  $ input device density at the 4.75 uA left after the filter trickle
+XMvr  vreplica vreplica  vdd     vdd  sky130_fd_pr__pfet_01v8     w=11.65   l=0.5     ad=3.379  as=3.379  pd=23.88  ps=23.88  $ input device density at 5.25 uA, the sink and the filter trickle
 XMnvr vsink    ngate     vss     vss  sky130_fd_pr__nfet_01v8     w=40      l=2       nf=20     ad=11.6   as=11.6   pd=91.6   ps=91.6  $ copy of XMn1, 1:1
 XMc3  vreplica cascode   vsink   vss  sky130_fd_pr__nfet_01v8     w=10      l=1       ad=2.9    as=2.9    pd=20.58  ps=20.58  $ same Vds as XMn1, removes 9 % DIBL error
 
