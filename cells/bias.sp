@@ -41,9 +41,9 @@ XMc3  vreplica cascode   vsink   vss  sky130_fd_pr__nfet_01v8     w=10      l=1 
 * vref filter
 *------------------------------------------------------------------------------
 * The replica passes the noise of the beta multiplier, and the integrator
-* raises vref noise by 1 + N Cf / Ci, so vref is filtered near 50 Hz. Each
+* raises vref noise by 1 + N Cf / Ci, so vref is filtered below 50 Hz. Each
 * filter device is held in weak inversion by a replica on a 250 nA trickle,
-* which gives 130 Mohm to 1.4 Gohm each over the corners.
+* which gives 180 to 730 Mohm each over the corners.
 XVt   vfilter  ngate     vss     vss  sky130_fd_pr__nfet_01v8     w=2       l=2       ad=0.58   as=0.58   pd=4.58   ps=4.58  $ one finger of XMn1, 250 nA
 XVr   vfilter  vfilter   vreplica vreplica sky130_fd_pr__pfet_01v8_lvt w=20      l=0.5     nf=4      ad=2.9    as=4.35   pd=21.16  ps=31.74  $ weak inversion, 1600 times the W/L of one filter device
 XVf1  vmid     vfilter   vreplica vreplica sky130_fd_pr__pfet_01v8_lvt w=0.5     l=20      ad=0.145  as=0.145  pd=1.58   ps=1.58  $ long, high resistance
@@ -55,7 +55,7 @@ XVc3  vdd      vref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=20      l=20
 * The bias block sees no hold, so a timer bypasses the filter until 12 to
 * 27 us after the bias starts. Its ramp runs from a bias copy and is reset
 * asleep.
-XDc   settle   pgate     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5     l=20      ad=0.145  as=0.145  pd=1.58   ps=1.58  $ about 60 nA from the pgate line
+XDc   settle   pgate     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.5     l=20      ad=0.145  as=0.145  pd=1.58   ps=1.58  $ 50 to 120 nA from the pgate line
 XDcap settle   vss       sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8  $ 1.7 pF, to vss so that a supply ramp leaves the timer at zero
 XDr   settle   bias_en_n vss     vss  sky130_fd_pr__nfet_01v8     w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ timer reset asleep
 XDip  bypass   settle    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42    l=2       ad=0.122  as=0.122  pd=1.42   ps=1.42  $ long, limits the current while the ramp crosses
