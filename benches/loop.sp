@@ -57,9 +57,10 @@ Iinj5 0 y5 dc 0 ac 0
 Iinj6 0 y6 dc 0 ac 0
 Iinj7 0 y7 dc 0 ac 0
 
-* The sweep starts at 10 Hz because the charge amplifier's loop at 2 nA on
-* the extracted core passes -90 degrees near 100 Hz, where the phase check
-* would take it for positive feedback.
+* The sweep starts at 0.01 Hz, where every loop gain is flat, because the
+* charge amplifier's loop at 2 nA passes -90 degrees near 100 Hz and the
+* integrator's leads by more than 90 degrees at 10 Hz at some corners, and the
+* phase at the lowest frequency gives the sign of the feedback.
 * KLU factors the channel's matrix about a fifth faster than the default
 * solver, with the same figures. .noise stays on the default, which KLU breaks.
 .option klu
@@ -67,7 +68,7 @@ Iinj7 0 y7 dc 0 ac 0
 .control
 save y1 x1 y2 x2 y3 x3 y4 x4 y5 x5 y6 x6 y7 x7
 + vinj1#branch vinj2#branch vinj3#branch vinj4#branch vinj5#branch vinj6#branch vinj7#branch
-ac dec 20 10 1g
+ac dec 20 0.01 1g
 wrdata loop_v.txt v(y1) v(x1) v(y2) v(x2) v(y3) v(x3) v(y4) v(x4) v(y5) v(x5) v(y6) v(x6) v(y7) v(x7)
 alter vinj1 acmag=0
 alter vinj2 acmag=0
@@ -83,7 +84,7 @@ alter iinj4 acmag=1
 alter iinj5 acmag=1
 alter iinj6 acmag=1
 alter iinj7 acmag=1
-ac dec 20 10 1g
+ac dec 20 0.01 1g
 wrdata loop_i.txt i(vinj1) i(vinj2) i(vinj3) i(vinj4) i(vinj5) i(vinj6) i(vinj7)
 .endc
 

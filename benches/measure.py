@@ -504,7 +504,15 @@ def loop_gain(forward, ret, injected):
 
 
 def phase_margin(frequency, gain):
-    """Phase margin in degrees and unity-gain frequency of a loop gain."""
+    """Phase margin in degrees and unity-gain frequency of a loop gain.
+
+    The sweep must start where the loop gain is flat, so that its phase there
+    gives the sign of the feedback. The phase is followed continuously from
+    there, and at the crossing it is taken within (-360, 0] degrees, because a
+    loop that leads through a full turn below its crossing (the integrator's,
+    through N Cf to out1 and the copies) ends up a whole turn above its
+    true phase.
+    """
     phases, previous = [], None
     for value in gain:
         phase = math.degrees(math.atan2(value.imag, value.real))
@@ -526,6 +534,7 @@ def phase_margin(frequency, gain):
             crossing = math.exp(math.log(frequency[index - 1])
                                 + share * (math.log(frequency[index]) - math.log(frequency[index - 1])))
             phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            phase -= 360 * math.ceil(phase / 360)
             return 180 + phase, crossing
     raise MeasureError("the loop gain never falls through 1")
 

@@ -398,6 +398,27 @@ def test_positive_feedback_fails():
         measure.phase_margin(frequency, [-two_pole(f) for f in frequency])
 
 
+def turning_loop(frequency):
+    # The two-pole loop with a full turn of lead added between 10 and 100 Hz,
+    # as the integrator's loop shows: the margin is that of the two-pole loop.
+    turn = min(1.0, max(0.0, math.log10(frequency / 10)))
+    return two_pole(frequency) * complex(math.cos(2 * math.pi * turn), math.sin(2 * math.pi * turn))
+
+
+def test_a_full_turn_of_lead_leaves_the_margin():
+    frequency = [10 ** (k / 40) for k in range(321)]
+    expected, crossing = measure.phase_margin(frequency, [two_pole(f) for f in frequency])
+    margin, turned = measure.phase_margin(frequency, [turning_loop(f) for f in frequency])
+    assert margin == pytest.approx(expected, abs=1e-6)
+    assert turned == pytest.approx(crossing)
+
+
+def test_a_lead_at_the_lowest_frequency_is_refused():
+    frequency = [10 ** (1.5 + k / 40) for k in range(261)]
+    with pytest.raises(measure.MeasureError, match="positively"):
+        measure.phase_margin(frequency, [turning_loop(f) for f in frequency])
+
+
 def test_loop_without_crossing_fails():
     frequency = [10 ** (3 + k / 40) for k in range(41)]
     with pytest.raises(measure.MeasureError):
