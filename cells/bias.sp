@@ -72,7 +72,7 @@ XVbp  vreplica bypass_n  vref    vdd  sky130_fd_pr__pfet_01v8     w=1       l=0.
 * vtop sits one resistor drop above a second vref replica. The drop is the
 * reference current times a resistor ratio, so it is set by the core's dVgs.
 XMpr  vtop     rgate     vdd     vdd  sky130_fd_pr__pfet_01v8     w=5.55    l=0.5     ad=1.609  as=1.609  pd=11.68  ps=11.68  $ half of XMvr at half the current
-XRo1  vtop     drop1     vss          sky130_fd_pr__res_high_po_0p35  l=4  $ eleven core segments set 140 mV at tt
+XRo1  vtop     drop1     vss          sky130_fd_pr__res_high_po_0p35  l=4  $ twelve core segments set 153 mV at tt
 XRo2  drop1    drop2     vss          sky130_fd_pr__res_high_po_0p35  l=4
 XRo3  drop2    drop3     vss          sky130_fd_pr__res_high_po_0p35  l=4
 XRo4  drop3    drop4     vss          sky130_fd_pr__res_high_po_0p35  l=4
@@ -82,7 +82,8 @@ XRo7  drop6    drop7     vss          sky130_fd_pr__res_high_po_0p35  l=4
 XRo8  drop7    drop8     vss          sky130_fd_pr__res_high_po_0p35  l=4
 XRo9  drop8    drop9     vss          sky130_fd_pr__res_high_po_0p35  l=4
 XRo10 drop9    drop10    vss          sky130_fd_pr__res_high_po_0p35  l=4
-XRo11 drop10   rgate     vss          sky130_fd_pr__res_high_po_0p35  l=4
+XRo11 drop10   drop11    vss          sky130_fd_pr__res_high_po_0p35  l=4
+XRo12 drop11   rgate     vss          sky130_fd_pr__res_high_po_0p35  l=4
 XMnr  rsink    ngate     vss     vss  sky130_fd_pr__nfet_01v8     w=20      l=2       nf=10     ad=5.8    as=5.8    pd=45.8   ps=45.8  $ half of XMn1
 XMc4  rgate    cascode   rsink   vss  sky130_fd_pr__nfet_01v8     w=5       l=1       ad=1.45   as=1.45   pd=10.58  ps=10.58  $ half of XMc3
 XTp   vtop     bias_en_n usrc    vdd  sky130_fd_pr__pfet_01v8_lvt w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ passes 16 nA with under 1 mV drop
