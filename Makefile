@@ -43,7 +43,7 @@ setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make > /dev/null
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check pytest
-	@for tool in $(SIGNOFF) ngspice iverilog vvp yosys; do \
+	@for tool in $(SIGNOFF) ngspice iverilog vvp yosys magic; do \
 	    command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/sky130A || { echo "missing PDK under $(PDK_ROOT)"; exit 1; }

@@ -152,3 +152,146 @@ the project's own configuration, or as an entry of signoff/pending.
        The compensation decision must include half a code step (4% of
        tau_i) once the tuning is built
      - leak_baseline_mismatch (at most 200 mV, 10 samples)
+
+3. Review of the first channel
+==============================
+
+The first whole channel was reviewed on the schematic, with its shortest
+benches run at the crossings of the specification's ranges. The cases below
+are closed by the design as it now stands. The figures come from the CI run
+of ``signoff run signoff/mudex.toml`` (extracted core) unless a row names
+``make crossings``, whose figures are in doc/crossings.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 20 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - V1
+     - untuned peaking leaves its window at the crossings (1.41 and 2.71 us)
+     - serious
+     - the replica RC, comparator and code search of doc/tuning.rst set
+       code[2:0] at every wake
+     - hit at every corner and at the crossings, tuned; tuning with 5
+       mismatch samples; the planted fault on the comparator's tap
+     - run, met
+   * - V2
+     - the start-up row measured the bench's own 10 us supply ramp
+     - serious
+     - the supply ramps in 1 us, timed from the start of the ramp, and in
+       100 us, timed from 99% of the supply
+     - startup at every corner
+     - run, met
+   * - V3
+     - ENC of 185 to 188 e leaves too little margin for the layout
+     - serious
+     - vref is filtered behind its replica, the Sallen-Key divider and the
+       output follower carry more capacitance, and the vgf offset grew by one
+       segment (doc/noise.rst)
+     - noise at every corner on the extracted core, at the tuned code, and
+       at the crossings
+     - run; at most 160 e at every corner, 160.6 e at one crossing
+   * - V4
+     - leakage moves the gain systematically, 4.67% with mismatch at ff,
+       1.71 V, 70 C, fast passives
+     - minor
+     - the systematic part was traced to the pole-zero stage (section 5);
+       the dark-current compensation is not built
+     - leak at every corner with 10 samples, and at the crossings
+     - run; listed in signoff/pending
+   * - V5
+     - the gain margin follows the absolute MIM
+     - minor
+     - no other gain error was added. In the layout, in and out1 run apart,
+       and 1.9 fF of routing lies between them
+     - hit on the extracted core
+     - run, met
+   * - V6
+     - the loop bench's break pins must survive the layout
+     - minor
+     - in and in_amp, sum and sum_amp are separate pins side by side in the
+       drawn core, joined in the channel
+     - core_loop on the extracted core alone, and loop on the channel
+     - run, met
+
+4. Review of the work that follows the first channel
+====================================================
+
+The plan for the tuning, the drawn core and the model was read once more
+with the sign-off rules beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 20 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - W1
+     - .noise solves its own operating point, before any clock edge
+     - serious
+     - the noise bench runs the tuning deck first and then .noise with the
+       code on static levels, prints the code and the supply current at the
+       noise operating point, and refuses an ENC from a channel that draws
+       less than half its active current
+     - noise; tests/test_measure.py (the refusal)
+     - run
+   * - W2
+     - the test input does not deliver 4 fC at the passive corners
+     - serious
+     - belongs to the model, which is not built
+     - model
+     - not run; listed in signoff/pending
+   * - W3
+     - a circuit fault in a drawn block never reaches the simulated netlist
+     - serious
+     - the circuit fault is planted in the tuning block, which stays
+       schematic, and the layout fault in the core's script, whose build
+       remakes the layout by relative paths
+     - the faults of signoff/mudex.toml and signoff/core.toml
+     - run, both caught
+   * - W4
+     - CI time grows past its aim
+     - serious
+     - hit and leak take the code from a tuning transient in the same deck;
+       noise and supply split into two runs; the extraction is simulated with
+       its fingers merged; the transient decks run on KLU
+     - CI's wall and CPU time, in the README
+     - run
+   * - W5
+     - the tuning moves the worst baseline shift to the fast corners
+     - minor
+     - measured again with the tuning; the margin stays above 10% at the
+       five corners and falls to 9.9% at one crossing with mismatch
+     - leak at every corner with 10 samples, and at the crossings
+     - run; listed in signoff/pending
+
+5. Systematic gain change with leakage
+======================================
+
+Between 10 pA and 2 nA the gain rises by 2.2% at ff_hot and by 3.7 to 4.9%
+at the fast-passive crossings, before mismatch. Saving each stage's waveform
+in the leak bench at ff, 1.71 V, 70 C with fast passives shows that the
+change appears at the integrator's output (+1.65%), and that the shaper turns
+the different pulse shape at out2 into +3.7% at its peak. The Sallen-Key loop
+gain is the same at both leakages, so the shaper adds no error of its own.
+The schematic shows the same change as the extraction (3.98% against 3.66%),
+and holding the integrator's reference on in removes only 0.4%.
+
+At 10 pA the reset device works in its linear region with 3 to 7 mV across
+it, and the copies see a few millivolts more, because sum sits below in by
+the integrator's offset. The copies' current then follows out1 differently
+from Mf's, so the zero that they put at sum does not track the pole of Mf
+at 10 pA as it does at 2 nA. A larger vgf offset moves Mf out of deep
+triode, and one more segment took the change at the worst crossing from
+4.87 to 4.67%. The plan's dark-current compensation, which would also
+remove most of the baseline shift, is not built and stands in
+signoff/pending.
