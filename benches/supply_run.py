@@ -46,19 +46,10 @@ def main(arguments):
         print("usage: supply_run.py", file=sys.stderr)
         return 2
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"supply_run: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    root = os.getcwd()
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), tuned_run.KIT_CELLS)
-    tuned_run.write_spiceinit(folder)
-    try:
-        tuned_run.run(tuned_run.compose(CHANNEL_DECK, root, header, netlist, kit, {}), folder, "channel")
-        tuned_run.run(tuned_run.compose(LOGIC_DECK, root, header, netlist, kit, {}), folder, "logic")
-        results = figures(folder)
+        corner = tuned_run.Corner()
+        corner.run(CHANNEL_DECK, "channel")
+        corner.run(LOGIC_DECK, "logic")
+        results = figures(corner.folder)
     except (tuned_run.RunError, measure.MeasureError) as error:
         print(f"supply_run: {error}", file=sys.stderr)
         return 1

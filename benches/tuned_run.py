@@ -130,6 +130,27 @@ def run(text, folder, name):
     return printed
 
 
+class Corner:
+    """One corner's run folder, header and netlist, from the sign-off tool's
+    environment, with the project's root and the kit's cells."""
+
+    def __init__(self):
+        try:
+            self.folder = os.environ["SIGNOFF_DIR"]
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+        except KeyError as error:
+            raise RunError(f"{error.args[0]} is not set") from None
+        self.root = os.getcwd()
+        self.kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
+        write_spiceinit(self.folder)
+
+    def run(self, deck, name, params=None):
+        """Runs a project deck at this corner and returns what it printed."""
+        text = compose(deck, self.root, self.header, self.netlist, self.kit, params or {})
+        return run(text, self.folder, name)
+
+
 def tuned_code(printed):
     """The code that the tuning deck printed, a whole number from 0 to 7."""
     found = CODE_LINE.findall(printed)
@@ -147,19 +168,10 @@ def main(arguments):
         return 2
     deck, bench = arguments
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"tuned_run: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    root = os.getcwd()
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
-    write_spiceinit(folder)
-    try:
-        code = tuned_code(run(compose(TUNING_DECK, root, header, netlist, kit, {}), folder, "tuning"))
-        run(compose(deck, root, header, netlist, kit, {"code": code}), folder, "run")
-        figures = measure.BENCHES[bench](folder)
+        corner = Corner()
+        code = tuned_code(corner.run(TUNING_DECK, "tuning"))
+        corner.run(deck, "run", {"code": code})
+        figures = measure.BENCHES[bench](corner.folder)
     except (RunError, measure.MeasureError) as error:
         print(f"tuned_run: {error}", file=sys.stderr)
         return 1

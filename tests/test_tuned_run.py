@@ -84,3 +84,22 @@ def test_composed_deck_order(tmp_path):
     assert lines[0] == "* top deck"
     assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
     assert text.index(".subckt sky130_fd_sc_hd__inv_1") < text.index(".param code=6") < text.index("X1 a")
+
+
+# -----------------------------------------------------------------------------
+# Corner
+# -----------------------------------------------------------------------------
+
+def test_a_corner_without_its_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(tuned_run.RunError, match="SIGNOFF_NETLIST"):
+        tuned_run.Corner()
+
+
+def test_a_corner_writes_its_start_up_file(tmp_path, monkeypatch):
+    for name, value in (("DIR", tmp_path), ("HEADER", "h"), ("NETLIST", "n")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    tuned_run.Corner()
+    assert "num_threads=1" in (tmp_path / ".spiceinit").read_text()
