@@ -195,13 +195,15 @@ of ``signoff run signoff/mudex.toml`` (extracted core) unless a row names
        segment (doc/noise.rst)
      - noise at every corner on the extracted core, at the tuned code, and
        at the crossings
-     - run; at most 160 e at every corner, 160.6 e at one crossing
+     - run; 127 to 155 e at the five corners, 160.5 e at one crossing
    * - V4
      - leakage moves the gain systematically, 4.67% with mismatch at ff,
        1.71 V, 70 C, fast passives
      - minor
-     - the systematic part was traced to the pole-zero stage (section 5);
-       the dark-current compensation is not built
+     - the systematic part was traced to the integrator's output
+       (section 5), and one more vgf segment took 0.2% off it. The
+       dark-current compensation is not built. With mismatch the gain change
+       is at most 3.48% at the five corners and misses 5% at two crossings
      - leak at every corner with 10 samples, and at the crossings
      - run; listed in signoff/pending
    * - V5
@@ -269,8 +271,9 @@ with the sign-off rules beside it.
    * - W5
      - the tuning moves the worst baseline shift to the fast corners
      - minor
-     - measured again with the tuning; the margin stays above 10% at the
-       five corners and falls to 9.9% at one crossing with mismatch
+     - measured again with the tuning. With mismatch the shift reaches
+       181.95 mV at ff_cold, 9.0% inside its limit, so the dark-current
+       compensation is due. It is not built
      - leak at every corner with 10 samples, and at the crossings
      - run; listed in signoff/pending
 
@@ -288,10 +291,21 @@ and holding the integrator's reference on in removes only 0.4%.
 
 At 10 pA the reset device works in its linear region with 3 to 7 mV across
 it, and the copies see a few millivolts more, because sum sits below in by
-the integrator's offset. The copies' current then follows out1 differently
-from Mf's, so the zero that they put at sum does not track the pole of Mf
-at 10 pA as it does at 2 nA. A larger vgf offset moves Mf out of deep
-triode, and one more segment took the change at the worst crossing from
-4.87 to 4.67%. The plan's dark-current compensation, which would also
-remove most of the baseline shift, is not built and stands in
-signoff/pending.
+the integrator's offset. The likely cause is that the copies' current then
+follows out1 differently from Mf's at 10 pA, so that their zero does not
+track the pole of Mf there as it does at 2 nA. The runs support this only in
+part: a larger vgf offset, which moves Mf out of deep triode, took the change
+at the worst crossing from 4.87 to 4.67%, and the spread over mismatch grows
+where Mf works at the least voltage. The plan's dark-current compensation,
+which would also remove most of the baseline shift, is not built and stands
+in signoff/pending.
+
+A dark-current compensation must take the copies' DC current out of sum but
+leave their signal current, which carries the pole-zero cancellation. Its
+filter must therefore be about 100 times slower than the shaping (near
+200 us) to disturb the cancellation by less than 2%. After hold opens, the
+copies' current climbs with out1 over about 20 us, so a filter that slow
+settles the baseline long after the 50 us wake limit unless it is bypassed
+during the wake, as the bias filters are. That bypass, and where the sensing
+unit sits in the drawn reset array, are the open parts of its design.
+

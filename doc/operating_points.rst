@@ -38,11 +38,11 @@ so out1 sits lower by design.
      - pz
    * - vref
      - tracks Vin
-     - 0.784 / 0.605 / 0.952
+     - 0.784 / 0.607 / 0.952
      - bias
    * - vgf
      - above 0.1 V at ss_cold
-     - 0.544 / 0.181 / 0.883
+     - 0.556 / 0.191 / 0.897
      - bias
 
 2. Regions

@@ -45,51 +45,74 @@ the residual of section 4 within its 5% row at every corner.
 =================
 
 The sequencer (rtl/seq.sv) releases the replica 20 cycles after it enters
-hold, once the bias has started, and counts clock cycles until the
-synchronised comparator output rises. The count includes two cycles of
-synchroniser latency. With TUNE_NOMINAL = 62 cycles from release to
-crossing at the typical corner, code k is chosen for the counts
+hold, once the bias has started, and watches the comparator through two
+synchroniser flops. When it sees the trip, it maps the hold count to the
+code. With TUNE_NOMINAL = 62 cycles from release to crossing at the typical
+corner and TUNE_LATENCY = 2 cycles of synchroniser, code k is chosen when the
+cycles from release to the trip lie in
 
-    TUNE_LATENCY + 62 / (0.80 + 0.08 k) < count <= TUNE_LATENCY + 62 / (0.72 + 0.08 k)
+    2 + 62 / (0.80 + 0.08 k)  <  cycles  <=  2 + 62 / (0.72 + 0.08 k)
 
-so that the RC factor count / 62 times (0.76 + 0.08 k) lies within half a
-step of 1. Code 0 takes every count above 79.5, which includes a replica
-that never trips within hold (the slowest RC). The following table gives the
-count and its resolution at the corners.
+so that the RC factor cycles / 62 times (0.76 + 0.08 k) lies within half a
+step of 1. Code 0 also takes a replica that has not tripped when hold ends,
+which is the slowest RC. One count is 1.6% of the RC at the typical corner,
+1.3% at the slow corners and 2.1% at the fast ones. The code range covers RC
+factors from 0.72 to 1.39.
+
+The slowest corner decides within 100 cycles of hold's start, ahead of its
+release at 120 cycles.
+
+4. Results
+==========
+
+The tuning bench (benches/tuning.sp) runs the bias and tuning blocks with the
+RTL sequencer in d_cosim for 14 us and prints the code, the replica's
+crossing time and the residual error of the tuned RC,
+|crossing / 6.16 us x (0.76 + 0.08 code) - 1|. Its row holds the residual to
+5%, half of the widest step plus one count, over 5 mismatch samples. The
+following table is from the CI run of ``signoff run signoff/mudex.toml`` at
+commit d0dc83e.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Crossing (us)
      - RC factor
-     - Count
-     - One count
      - Code
+     - Residual, worst of 5 (%)
    * - tt
+     - 6.14 to 6.15
      - 1.00
-     - 64
-     - 1.6%
      - 3
+     - 0.29
    * - ss_hot
-     - 1.28
-     - 81
-     - 1.3%
+     - 7.84 to 7.85
+     - 1.27
      - 0
+     - 3.26
    * - ss_cold
+     - 7.50 to 7.51
      - 1.22
-     - 78
-     - 1.3%
      - 1
+     - 2.62
    * - ff_hot
+     - 4.86 to 4.87
      - 0.79
-     - 51
-     - 2.0%
      - 6
+     - 2.17
    * - ff_cold
+     - 4.65
      - 0.76
-     - 49
-     - 2.1%
      - 7
+     - 0.43
 
-The slowest corner decides within 102 cycles of hold's start, ahead of its
-release at 120 cycles.
+The peaking time at the tuned code lies between 1.96 and 2.10 us at the five
+corners (hit, same run), against 1.51 to 2.53 us untuned. At the crossing of
+slow transistors, -20 C and fast passives the RC factor falls to 0.71, below
+the code range, and the residual reaches 6.5% while the peaking time stays
+at 1.85 us (doc/crossings.rst).
+
+The planted fault of signoff/mudex.toml moves the comparator's reference to
+the divider's upper tap. The replica then trips at 1.39 RC, and the tuning row
+reads up to 43% in the same CI run.

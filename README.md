@@ -11,11 +11,13 @@ defined order.
 
 ## 1. Block diagram
 
-The signal runs through four analog blocks, with a bias block and the
-sequencer beside them.
+The signal runs through four analog blocks, with the bias block, the
+time-constant tuning and the sequencer beside them. The core (charge
+amplifier, reset array and pole-zero stage) is drawn, and the rest stays
+schematic.
 
 ```
-            +------------------------------ core ------------------------------+
+            +------------------------- core (drawn) ---------------------------+
  test o-Ct--+                                                                   |
   in  o-----+--+--[ CSA ]--+-- out1 --+--[ 20 x Cf ]--+                         |
                |           |          +--[ 20 x Mf ]--+-- sum --[ INT ]--+      |
@@ -26,8 +28,9 @@ sequencer beside them.
                                                                         out2
   out2 --[ Sallen-Key, K = 3.33, R(code) ]-- out3 --[ PMOS follower ]-- out (2 pF)
 
-  bias:  beta multiplier with start-up and enable, vref, vgf, four 5 uA references
-  seq:   en, clk, rst_n -> clock gate, hold, bias_en, code[2:0], ready
+  bias:    beta multiplier with start-up and enable, filtered vref, vgf, five 5 uA references
+  tuning:  RC replica of the Ri and Ci units, ratio threshold, comparator
+  seq:     en, clk, rst_n, tuned -> clock gate, hold, bias_en, tune, code[2:0], ready
 ```
 
 The blocks are described in the following table.
@@ -37,12 +40,13 @@ The blocks are described in the following table.
 | csa | cells/csa.sp | Folded cascode, pfet_01v8 input of 1000/0.5 um at 450 uA, Cf and Ct of 300 fF, hold switch, sleep clamp |
 | reset | cells/reset.sp | Mf and its 20 copies, pfet_01v8_lvt 2/20 um units in a well at out1, with dummies |
 | pz | cells/pz.sp | 20 x Cf into a two-stage integrator, Ci of 900 fF, Ri of 1.15 MOhm in taps |
-| core | cells/core.sp | csa, reset and pz |
+| core | cells/core.sp, layout/core.tcl | csa, reset and pz, drawn by a Magic script from the kit's device generators |
 | shaper | cells/shaper.sp | Sallen-Key low-pass of gain 3.33 with tapped resistors and a reference buffer |
 | buffer | cells/buffer.sp | pfet_01v8_lvt source follower in its own well, 60 uA |
-| bias | cells/bias.sp | Beta multiplier, start-up, enable, vref replica and vgf generator |
+| bias | cells/bias.sp | Beta multiplier, start-up, enable, filtered vref replica and vgf generator |
+| tuning | cells/tuning.sp | RC replica, divider threshold and comparator that the sequencer times |
 | channel | cells/channel.sp | The blocks wired together, with kit inverters on every control |
-| seq | rtl/seq.sv | Wake and sleep sequencer, 10 MHz |
+| seq | rtl/seq.sv | Wake, sleep and tuning sequencer, 10 MHz |
 
 ## 2. Ports
 
@@ -61,44 +65,62 @@ The macro has the following ports.
 
 ## 3. Results
 
-No block is drawn yet, so the rows are judged on the schematic at the five
-corners of the specification. A row that is not met stands in signoff/pending
-with its reason, and so does every part not built yet.
+The core is drawn, and every channel row is judged with the core extracted
+(capacitance only, fingers merged as in the schematic) and the other blocks
+on their schematic. Each bench runs at the time-constant code that its own
+tuning transient finds. A row that is not met stands in signoff/pending with
+its reason, and so does every part not built yet.
 
 Each figure below is the worst over the five corners (and over the mismatch
 samples where a row has them), as the CI run of `signoff run
-signoff/mudex.toml` printed it. Every figure comes from the schematic.
+signoff/mudex.toml` at commit d0dc83e printed it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt: whole channel woken by its sequencer, peak for 4 fC through Ct | 64 to 96 mV | 76.7 mV | tt | met |
-| function: the same at every corner | 64 to 96 mV | 74.8 mV | ff_hot | met |
-| gain: best-fit slope from 0.2 to 8 fC | 16 to 24 mV/fC | 17.0 (17.0 to 22.0) mV/fC | ss_hot, 10 pA | met |
-| peaking: 5% to peak | 1.5 to 2.5 us | 2.53 (1.51 to 2.53) us | ss_hot, 2 nA | missed, code held at 3 until the tuning is built |
-| inl: 0.2 to 8 fC | at most 1% | 0.26% | ff_hot, 10 pA | met (stretch 0.3% met) |
-| enc: 5 pF, 10 pA, .noise estimate | at most 200 e | 185 e | ss_hot | met (stretch 120 e missed) |
-| leak_gain: 10 pA to 2 nA, 10 mismatch samples | at most 5% | 3.6% | ff_hot | met |
-| leak_baseline: 10 pA to 2 nA | at most 200 mV | 164 mV | ss_hot | met |
+| function_tt: whole channel woken by its sequencer, peak for 4 fC through Ct | 64 to 96 mV | 79.9 mV | tt | met |
+| function: the same at every corner | 64 to 96 mV | 78.3 (78.3 to 80.4) mV | ss_hot | met |
+| gain: best-fit slope from 0.2 to 8 fC | 16 to 24 mV/fC | 16.71 (16.71 to 21.95) mV/fC | ss_hot, 10 pA | met |
+| peaking: 5% to peak, tuned | 1.5 to 2.5 us | 2.10 (1.96 to 2.10) us | ss_cold, 2 nA | met |
+| inl: 0.2 to 8 fC | at most 1% | 0.23% | ff_hot, 10 pA | met (stretch 0.3% met) |
+| enc: 5 pF, 10 pA, .noise estimate | at most 200 e | 155.0 (127.0 to 155.0) e | ss_hot | met (stretch 120 e missed) |
+| leak_gain: 10 pA to 2 nA, 10 mismatch samples | at most 5% | 3.48% | ff_hot | met |
+| leak_baseline: 10 pA to 2 nA | at most 200 mV | 166.4 mV | ff_cold | met |
 | wake: enable to settled, 2 nA | at most 50 us | 40.3 us | every corner, set by ready | met |
-| power: active | at most 1.7 mW | 1.28 mW | tt | met |
-| sleep: supply current asleep at 70 C | at most 2 uA | 0.71 uA | ff_hot | met |
-| stability_csa: 5 pF, hold open at 10 pA and 2 nA, hold closed | at least 60 deg | 115 deg | ff_hot | met |
-| stability_integrator | at least 60 deg | 103 deg | ss_hot | met |
-| stability_shaper | at least 60 deg | 84.7 deg | ff_hot | met |
-| startup: enable or supply ramp to 1% of final | at most 10 us | 9.06 us | ss_cold | met |
+| power: active | at most 1.7 mW | 1.30 mW | tt | met |
+| sleep: supply current asleep at 70 C | at most 2 uA | 0.79 uA | ff_hot | met |
+| stability_csa: 5 pF, hold open at 10 pA and 2 nA, hold closed | at least 60 deg | 113.5 deg | ss_hot | met |
+| stability_integrator | at least 60 deg | 105.3 deg | ss_hot | met |
+| stability_shaper | at least 60 deg | 80.7 deg | ss_cold | met |
+| startup: enable, 1 us and 100 us supply ramps, to 1% of final | at most 10 us | 1.68 us | ss_hot | met |
 | model, logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | | | not built yet |
 
 The project adds rows of its own, all met in the same run.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| stability_reference: shaper reference buffer | at least 60 deg | 69.0 deg | ff_hot |
-| stability_vgf: bias vgf buffer | at least 60 deg | 89.1 deg | ss_hot |
-| leak_settled: share of 2 nA that Mf carries when the charge arrives | at least 99% | 99.8% | ss_hot |
-| leak_baseline_mismatch: 10 samples at every corner | at most 200 mV | 173 mV | ss_hot |
-| wake_drift_baseline: after ready, 5 samples at every corner | at most 10 mV | 1.96 mV | ss_hot |
-| wake_drift_gain: after ready, 5 samples at every corner | at most 2% | 1.09% | ss_hot |
+| stability_reference: shaper reference buffer | at least 60 deg | 69.4 deg | ff_hot |
+| stability_vgf: bias vgf buffer | at least 60 deg | 89.5 deg | ss_hot |
+| leak_settled: share of 2 nA that Mf carries when the charge arrives | at least 99% | 99.68% | ss_hot |
+| leak_baseline_mismatch: 10 samples at every corner | at most 200 mV | 182.0 mV | ff_cold |
+| wake_drift_baseline: after ready, 5 samples at every corner | at most 10 mV | 2.0 mV | ff_cold |
+| wake_drift_gain: after ready, 5 samples at every corner | at most 2% | 0.37% | ss_hot |
 | wake_ready: ready before the channel has settled | at most 0 us | 0 us | every corner |
+| tuning_residual: replica RC at the tuned code, 5 samples at every corner | at most 5% | 3.26% | ss_hot |
+
+The drawn core passes its own configuration in the same CI run: `signoff run
+signoff/core.toml` ends SIGNOFF PASS, with zero DRC errors in the kit's
+KLayout deck and Magic's full rules, an LVS match, and a phase margin of the
+charge amplifier on the extracted core alone with 5 pF at its input of
+113.6 deg (ss_hot) against at least 60 deg. The core measures 599 by 239 um,
+and its extraction holds 5.17 pF of wiring capacitance.
+
+Both planted faults are caught in that run: the tuning comparator on the
+wrong divider tap fails tuning_residual (43%), and a pole-zero copy's drain
+on the charge input fails the core's LVS.
+
+The whole of CI (`bash .ci/run` on a clean clone, 8 cores) took 15.2 minutes
+of wall time and 109 minutes of user CPU time. The crossings of the ranges,
+outside CI, are in doc/crossings.rst.
 
 ## 4. Use
 
@@ -106,7 +128,8 @@ Two commands set up a fresh machine and run the work. The first runs the main
 job, the whole channel woken by its sequencer with one 4 fC test charge at the
 typical corner, and prints its figures. The second builds everything and
 passes the tests, which end with `signoff run` on each configuration in
-signoff/.
+signoff/ (the channel, signoff/mudex.toml, and the drawn core,
+signoff/core.toml).
 
 ```
 make setup function
@@ -114,17 +137,32 @@ make setup test
 ```
 
 The project needs `signoff`, the sign-off command installed on this machine,
-together with ngspice, Icarus Verilog, Yosys and the SKY130 PDK under
+together with ngspice, Icarus Verilog, Yosys, Magic and the SKY130 PDK under
 $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which CI prints first.
 
-Other targets are `make op` (the operating point of every block at every
-corner, recorded in doc/op_points.txt) and `make unit` (the tests of the
-measurement scripts alone).
+Other targets are the following.
+
+| Target | What it does |
+|---|---|
+| `make layout` | Draws the core with Magic into build/layout/core.gds |
+| `make extract` | Extracts the core and merges its fingers into the schematic's devices (build/extracted/core_merged.spice), which the channel simulates |
+| `make picture` | Writes doc/core_layout.png from the layout (needs the KLayout module of $PYTHON_EXE) |
+| `make crossings` | Runs the shortest benches at the crossings of the ranges (doc/crossings.rst), outside CI |
+| `make op` | Operating point of every block at every corner, recorded in doc/op_points.txt |
+| `make unit` | The tests of the project's scripts alone |
 
 ## 5. Documents
 
-The design review and the cases found in it are in doc/design_review.rst, and
-the design failures met so far, each with its cause and fix, in
-doc/failures.rst.
+The following documents describe the design.
+
+| Document | Contents |
+|---|---|
+| doc/tuning.rst | Time-constant tuning: replica, comparator, count and code |
+| doc/noise.rst | Noise paths and the share of each source |
+| doc/crossings.rst | Figures at the crossings of the ranges |
+| doc/design_review.rst | Cases from the reviews, with their fixes and runs |
+| doc/failures.rst | Design failures met, each with its cause and fix |
+| doc/operating_points.rst | Operating points of every block |
+| doc/core_layout.png | The drawn core (generated by scripts/layout_png.py) |
