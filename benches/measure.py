@@ -508,10 +508,10 @@ def phase_margin(frequency, gain):
 
     The sweep must start where the loop gain is flat, so that its phase there
     gives the sign of the feedback. The phase is followed continuously from
-    there, and at the crossing it is taken within (-360, 0] degrees, because a
-    loop that leads through a full turn below its crossing (the integrator's,
-    through N Cf to out1 and the copies) ends up a whole turn above its
-    true phase.
+    there. A phase above zero at the crossing is taken whole turns lower,
+    because a loop that leads through a full turn below its crossing (the
+    integrator's, through N Cf to out1 and the copies) ends up a turn above
+    its true phase. A lag past -180 degrees is kept, and fails.
     """
     phases, previous = [], None
     for value in gain:
@@ -534,7 +534,8 @@ def phase_margin(frequency, gain):
             crossing = math.exp(math.log(frequency[index - 1])
                                 + share * (math.log(frequency[index]) - math.log(frequency[index - 1])))
             phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
-            phase -= 360 * math.ceil(phase / 360)
+            if phase > 0:
+                phase -= 360 * math.ceil(phase / 360)
             return 180 + phase, crossing
     raise MeasureError("the loop gain never falls through 1")
 

@@ -413,6 +413,15 @@ def test_a_full_turn_of_lead_leaves_the_margin():
     assert turned == pytest.approx(crossing)
 
 
+def test_a_full_turn_of_lag_is_not_forgiven():
+    # The two-pole loop with a full turn of lag added below its crossing
+    frequency = [10 ** (k / 40) for k in range(321)]
+    lagging = [two_pole(f) * complex(math.cos(t), -math.sin(t))
+               for f, t in ((f, 2 * math.pi * min(1.0, max(0.0, math.log10(f / 10)))) for f in frequency)]
+    margin, _ = measure.phase_margin(frequency, lagging)
+    assert margin < -150
+
+
 def test_a_lead_at_the_lowest_frequency_is_refused():
     frequency = [10 ** (1.5 + k / 40) for k in range(261)]
     with pytest.raises(measure.MeasureError, match="positively"):
