@@ -295,8 +295,10 @@ the integrator's offset. The likely cause is that the copies' current then
 follows out1 differently from Mf's at 10 pA, so that their zero does not
 track the pole of Mf there as it does at 2 nA. The runs support this only in
 part: a larger vgf offset, which moves Mf out of deep triode, took the change
-at the worst crossing from 4.87 to 4.67%, and the spread over mismatch grows
-where Mf works at the least voltage. The plan's dark-current compensation,
+at the worst crossing from 4.87 to 4.67% with one more segment (in the
+design) and to 4.02% with four (a scratch run, not kept, because the wake
+then settles after ready), and the spread over mismatch grows where Mf works
+at the least voltage. The plan's dark-current compensation,
 which would also remove most of the baseline shift, is not built and stands
 in signoff/pending.
 

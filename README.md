@@ -68,7 +68,9 @@ The macro has the following ports.
 The core is drawn, and every channel row is judged with the core extracted
 (capacitance only, fingers merged as in the schematic) and the other blocks
 on their schematic. Each bench runs at the time-constant code that its own
-tuning transient finds. A row that is not met stands in signoff/pending with
+tuning transient finds. The core's wiring comes from its extraction, and
+the channel keeps its estimated loads only on the routes between blocks,
+which no layout draws yet. A row that is not met stands in signoff/pending with
 its reason, and so does every part not built yet.
 
 Each figure below is the worst over the five corners (and over the mismatch
@@ -118,8 +120,9 @@ Both planted faults are caught in that run: the tuning comparator on the
 wrong divider tap fails tuning_residual (43%), and a pole-zero copy's drain
 on the charge input fails the core's LVS.
 
-The whole of CI (`bash .ci/run` on a clean clone, 8 cores) took 15.2 minutes
-of wall time and 109 minutes of user CPU time. The crossings of the ranges,
+The whole of CI (`bash .ci/run` on a clean clone with 8 cores) took 15.2
+minutes of wall time and 109 minutes of user CPU time at commit d0dc83e, and
+16.3 and 116 minutes at commit 3057819, which gave the same figures. The crossings of the ranges,
 outside CI, are in doc/crossings.rst.
 
 ## 4. Use
