@@ -23,8 +23,9 @@ Cload      out 0 2p
 Vtest test_source 0 pwl(0 0 45u 0 45.005u -13.333m)
 Rtest test_source test 50
 
-* KLU factors the channel's matrix about a fifth faster than the default
-* solver, with the same figures. .noise stays on the default, which KLU breaks.
+* KLU factors the matrix faster than the default solver, with the same
+* figures (a fifth faster on the leak deck). .noise stays on the default,
+* which KLU breaks.
 .option klu
 
 .control

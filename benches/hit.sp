@@ -39,8 +39,9 @@ Vcharge charge 0 pwl(
 +   115u    0   115.01u 80m   115.1u  80m   115.11u 0 )
 Gcharge in 0 charge 0 1u
 
-* KLU factors the channel's matrix about a fifth faster than the default
-* solver, with the same figures. .noise stays on the default, which KLU breaks.
+* KLU factors the matrix faster than the default solver, with the same
+* figures (a fifth faster on the leak deck). .noise stays on the default,
+* which KLU breaks.
 .option klu
 
 .control

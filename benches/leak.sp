@@ -34,8 +34,9 @@ Vcharge charge 0 pwl(
 +   110u    0   110.01u 40m   110.1u  40m   110.11u 0 )
 Gcharge in 0 charge 0 1u
 
-* KLU factors the channel's matrix about a fifth faster than the default
-* solver, with the same figures. .noise stays on the default, which KLU breaks.
+* KLU factors the matrix faster than the default solver, with the same
+* figures (a fifth faster on the leak deck). .noise stays on the default,
+* which KLU breaks.
 .option klu
 
 .control

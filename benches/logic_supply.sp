@@ -22,8 +22,9 @@ Xcode1     code1   0 0 vdd_l vdd_l code1_n   sky130_fd_sc_hd__inv_1
 Xcode2     code2   0 0 vdd_l vdd_l code2_n   sky130_fd_sc_hd__inv_1
 Cready     ready 0 5f
 
-* KLU factors the channel's matrix about a fifth faster than the default
-* solver, with the same figures. .noise stays on the default, which KLU breaks.
+* KLU factors the matrix faster than the default solver, with the same
+* figures (a fifth faster on the leak deck). .noise stays on the default,
+* which KLU breaks.
 .option klu
 
 .control

@@ -61,8 +61,9 @@ Iinj7 0 y7 dc 0 ac 0
 * charge amplifier's loop at 2 nA passes -90 degrees near 100 Hz and the
 * integrator's leads by more than 90 degrees at 10 Hz at some corners, and the
 * phase at the lowest frequency gives the sign of the feedback.
-* KLU factors the channel's matrix about a fifth faster than the default
-* solver, with the same figures. .noise stays on the default, which KLU breaks.
+* KLU factors the matrix faster than the default solver, with the same
+* figures (a fifth faster on the leak deck). .noise stays on the default,
+* which KLU breaks.
 .option klu
 
 .control

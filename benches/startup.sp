@@ -82,8 +82,9 @@ XLt_c        tune_c    tune_c     0        0        sky130_fd_pr__nfet_01v8  w=2
 XCr_c        vref_c    0          sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCg_c        vgf_c     0          sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* KLU factors the channel's matrix about a fifth faster than the default
-* solver, with the same figures. .noise stays on the default, which KLU breaks.
+* KLU factors the matrix faster than the default solver, with the same
+* figures (a fifth faster on the leak deck). .noise stays on the default,
+* which KLU breaks.
 .option klu
 
 .control

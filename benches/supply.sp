@@ -17,8 +17,9 @@ Xchannel   in test out hold_i bias_en_i tune_i code0_i code1_i code2_i tuned vdd
 Rtest      test 0 50
 Cload      out 0 2p
 
-* KLU factors the channel's matrix about a fifth faster than the default
-* solver, with the same figures. .noise stays on the default, which KLU breaks.
+* KLU factors the matrix faster than the default solver, with the same
+* figures (a fifth faster on the leak deck). .noise stays on the default,
+* which KLU breaks.
 .option klu
 
 .control

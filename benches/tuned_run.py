@@ -65,7 +65,7 @@ def inline(path, root, seen=()):
 def kit_subcircuits(path, text):
     """The kit's subcircuits that `text` instantiates, as SPICE text."""
     wanted = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\b", text))
-    found, keep, current = {}, [], None
+    found, keep, current = set(), [], None
     try:
         handle = open(path)
     except OSError as error:
@@ -78,9 +78,9 @@ def kit_subcircuits(path, text):
             if current is not None:
                 keep.append(line.rstrip("\n"))
                 if fields and fields[0].lower() == ".ends":
-                    found[current] = True
+                    found.add(current)
                     current = None
-    missing = sorted(wanted - set(found))
+    missing = sorted(wanted - found)
     if missing:
         raise RunError(f"no subcircuit in {path} for {', '.join(missing)}")
     return "\n".join(keep)
@@ -124,8 +124,8 @@ def run(text, folder, name):
         printed = handle.read()
     with open(errors) as handle:
         complaints = handle.read()
-    if result.returncode != 0 or any(re.search(r"^Error|\berror:", text, re.MULTILINE | re.IGNORECASE)
-                                     for text in (printed, complaints)):
+    if result.returncode != 0 or any(re.search(r"^Error|\berror:", output, re.MULTILINE | re.IGNORECASE)
+                                     for output in (printed, complaints)):
         raise RunError(f"ngspice failed on {deck}, see {log} and {errors}")
     return printed
 

@@ -11,12 +11,13 @@ Vdd        vdd 0 {vdd}
 Xstimulus  clk rst_n en 0 wake_stimulus twake=1u
 Xtuner     clk rst_n en code0 code1 code2 ready vdd 0 tuner
 
-* KLU factors the channel's matrix about a fifth faster than the default
-* solver, with the same figures. .noise stays on the default, which KLU breaks.
+* KLU factors the matrix faster than the default solver, with the same
+* figures (a fifth faster on the leak deck). .noise stays on the default,
+* which KLU breaks.
 .option klu
 
 .control
-save code0 code1 code2 xtuner.tune_i xtuner.xreplica.xtuning.ramp xtuner.xreplica.xtuning.thr xtuner.tuned
+save code0 code1 code2 xtuner.tune_i xtuner.xtuning.ramp xtuner.xtuning.thr xtuner.tuned
 tran 5n 14u
 
 * Replica crossing time at the typical corner, where code 3 puts R_nom in
@@ -25,7 +26,7 @@ let crossing_nominal = 6.16u
 
 * crossing time from the replica's release
 meas tran released when v(xtuner.tune_i)=0.9 rise=1
-let margin = v(xtuner.xreplica.xtuning.ramp) - v(xtuner.xreplica.xtuning.thr)
+let margin = v(xtuner.xtuning.ramp) - v(xtuner.xtuning.thr)
 meas tran crossed  when margin=0 rise=1 td=$&released
 meas tran decided  when v(xtuner.tune_i)=0.9 fall=1
 meas tran bit0 find v(code0) at=14u

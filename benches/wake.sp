@@ -30,8 +30,9 @@ Vtest test_source 0 pwl(0 0
 +   106u  -133.333m 106.005u -146.667m 116u -146.667m 116.005u -160m )
 Rtest test_source test 50
 
-* KLU factors the channel's matrix about a fifth faster than the default
-* solver, with the same figures. .noise stays on the default, which KLU breaks.
+* KLU factors the matrix faster than the default solver, with the same
+* figures (a fifth faster on the leak deck). .noise stays on the default,
+* which KLU breaks.
 .option klu
 
 .control

@@ -28,7 +28,7 @@ XRr6  rr5  rr6  vss sky130_fd_pr__res_high_po_0p35 l=301  $ 300 kOhm segment
 XRr7  rr6  rr7  vss sky130_fd_pr__res_high_po_0p35 l=301  $ 300 kOhm segment
 XRr8  rr7  ramp vss sky130_fd_pr__res_high_po_0p35 l=301  $ 300 kOhm segment
 
-XCr1  ramp vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCr1  ramp vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1  $ Ci unit, twelve give 3.6 pF
 XCr2  ramp vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCr3  ramp vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCr4  ramp vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1

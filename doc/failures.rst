@@ -108,6 +108,20 @@ because the pfet_01v8 bins end at L = 20 um. It is W = 60, L = 20 um, nf = 3.
 Narrowing the integrator loads to 6/8 um pulled sum 4.5 mV below vref. They are
 back at 12/8 um, with an offset near 2.3 mV.
 
+3.7 Sallen-Key pair widened or shortened
+----------------------------------------
+To lower the shaper's noise the Sallen-Key input pair was tried at 80 um and
+at L = 1 um. The extra bandwidth put the peaking time at ff_cold at 1.4945 and
+1.4997 us, under the window, and a larger Miller capacitor could not restore
+both ends of the spread. The pair is back at 40/2 um.
+
+3.8 Sallen-Key loads at a quarter of their W/L
+----------------------------------------------
+Lower-gm mirror loads killed the amplifier's output at ff, 1.71 V, 70 C,
+where the mirror node reached 1.21 V against a 1.23 V tail. At half the W/L,
+or with a 30 uA tail, the gain at that crossing rose 8 to 15%, up to
+24.5 mV/fC. The loads are unchanged.
+
 4. Bias
 =======
 
@@ -134,6 +148,20 @@ gate.
 16 nA into the units' own gate capacitance slews for hundreds of microseconds.
 The replica node starts low, the units are isolated asleep, and a 2.5 uA
 follower drives vgf down from vdd.
+
+4.5 vref filter timer held off by a supply ramp
+-----------------------------------------------
+The timer that bypasses the vref filter while the bias starts first had its
+capacitor to vdd. A supply ramp coupled the timer node up with vdd, the
+bypass never closed, and vref was still at 835 mV instead of 600 mV 79 us
+into the start-up bench at ss_cold. The timer capacitor is a MIM to vss.
+
+4.6 vref low by 7.5 mV
+----------------------
+The vref replica was first sized as if the filter's 250 nA trickle came out
+of its sink current, but it adds to it, so the replica ran 10% too dense.
+The copies then saw another drain voltage than Mf at 10 pA, and the INL at
+ff_hot rose from 0.26 to 0.34%. XMvr is 11.65 um wide for the sum.
 
 5. Benches
 ==========
@@ -204,6 +232,15 @@ itself. The supply bench now takes the channel's currents from a run with the
 RTL sequencer and the logic's from a short run of the kit-cell sequencer alone
 (benches/supply_run.py).
 
+5.9 Integrator loop taken for positive feedback
+-----------------------------------------------
+At four of the crossings the integrator's loop gain leads by 92 to 116
+degrees at 10 Hz, because sum is fed back through N Cf to out1 and the
+copies, and the loop measurement refused it as positive feedback. Where it
+passed, the lead carried the phase a whole turn round, and the margin read
+466 degrees. The loop sweeps start at 0.01 Hz, where every loop gain is
+flat, and a whole turn of lead at the crossing is taken off.
+
 6. Layout
 =========
 
@@ -254,7 +291,7 @@ ri3 and out2. Every via centre is snapped to the grid.
 ------------------------------------------
 With the extracted core the charge amplifier's loop at 2 nA reads -90.8
 degrees at 100 Hz, which the loop measurement takes for positive feedback.
-The loop sweeps start at 10 Hz.
+The loop sweeps then started at 10 Hz, and start at 0.01 Hz since note 5.9.
 
 6.8 Extracted fingers as separate devices
 -----------------------------------------

@@ -1,4 +1,4 @@
-* top, extracted
+* merge_extracted.spice  Hand-written netlist in the form Magic extracts
 .subckt top in out mid vdd vss
 X0 xhalf_inner mid in vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=3 as=0.3 ps=3 w=2 l=0.5
 X1 in mid xhalf_inner vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=2 as=0.2 ps=2 w=2 l=0.5
