@@ -122,7 +122,7 @@ on the charge input fails the core's LVS.
 
 The whole of CI (`bash .ci/run` on a clean clone with 8 cores) took 15.2
 minutes of wall time and 109 minutes of user CPU time at commit d0dc83e, and
-16.3 and 116 minutes at commit 3057819, which gave the same figures. The crossings of the ranges,
+16.5 and 117 minutes at commit 648f927, which gave the same figures. The crossings of the ranges,
 outside CI, are in doc/crossings.rst.
 
 ## 4. Use
