@@ -72,7 +72,7 @@ XVbp  vreplica bypass_n  vref    vdd  sky130_fd_pr__pfet_01v8     w=1       l=0.
 * vtop sits one resistor drop above a second vref replica. The drop is the
 * reference current times a resistor ratio, so it is set by the core's dVgs.
 XMpr  vtop     rgate     vdd     vdd  sky130_fd_pr__pfet_01v8     w=5.55    l=0.5     ad=1.609  as=1.609  pd=11.68  ps=11.68  $ half of XMvr at half the current
-XRo1  vtop     drop1     vss          sky130_fd_pr__res_high_po_0p35  l=4  $ twelve core segments set 153 mV at tt
+XRo1  vtop     drop1     vss          sky130_fd_pr__res_high_po_0p35  l=4  $ 24 segments set 0.31 V at tt, so Mf leaves deep triode at 10 pA
 XRo2  drop1    drop2     vss          sky130_fd_pr__res_high_po_0p35  l=4
 XRo3  drop2    drop3     vss          sky130_fd_pr__res_high_po_0p35  l=4
 XRo4  drop3    drop4     vss          sky130_fd_pr__res_high_po_0p35  l=4
@@ -83,7 +83,19 @@ XRo8  drop7    drop8     vss          sky130_fd_pr__res_high_po_0p35  l=4
 XRo9  drop8    drop9     vss          sky130_fd_pr__res_high_po_0p35  l=4
 XRo10 drop9    drop10    vss          sky130_fd_pr__res_high_po_0p35  l=4
 XRo11 drop10   drop11    vss          sky130_fd_pr__res_high_po_0p35  l=4
-XRo12 drop11   rgate     vss          sky130_fd_pr__res_high_po_0p35  l=4
+XRo12 drop11   drop12    vss          sky130_fd_pr__res_high_po_0p35  l=4
+XRo13 drop12   drop13    vss          sky130_fd_pr__res_high_po_0p35  l=4
+XRo14 drop13   drop14    vss          sky130_fd_pr__res_high_po_0p35  l=4
+XRo15 drop14   drop15    vss          sky130_fd_pr__res_high_po_0p35  l=4
+XRo16 drop15   drop16    vss          sky130_fd_pr__res_high_po_0p35  l=4
+XRo17 drop16   drop17    vss          sky130_fd_pr__res_high_po_0p35  l=4
+XRo18 drop17   drop18    vss          sky130_fd_pr__res_high_po_0p35  l=4
+XRo19 drop18   drop19    vss          sky130_fd_pr__res_high_po_0p35  l=4
+XRo20 drop19   drop20    vss          sky130_fd_pr__res_high_po_0p35  l=4
+XRo21 drop20   drop21    vss          sky130_fd_pr__res_high_po_0p35  l=4
+XRo22 drop21   drop22    vss          sky130_fd_pr__res_high_po_0p35  l=4
+XRo23 drop22   drop23    vss          sky130_fd_pr__res_high_po_0p35  l=4
+XRo24 drop23   rgate     vss          sky130_fd_pr__res_high_po_0p35  l=4
 XMnr  rsink    ngate     vss     vss  sky130_fd_pr__nfet_01v8     w=20      l=2       nf=10     ad=5.8    as=5.8    pd=45.8   ps=45.8  $ half of XMn1
 XMc4  rgate    cascode   rsink   vss  sky130_fd_pr__nfet_01v8     w=5       l=1       ad=1.45   as=1.45   pd=10.58  ps=10.58  $ half of XMc3
 XTp   vtop     bias_en_n usrc    vdd  sky130_fd_pr__pfet_01v8_lvt w=1       l=0.5     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ passes 16 nA with under 1 mV drop
@@ -92,14 +104,14 @@ XTn   vtop     bias_en   usrc    vss  sky130_fd_pr__nfet_01v8     w=1       l=0.
 *------------------------------------------------------------------------------
 * Reset unit replicas
 *------------------------------------------------------------------------------
-XU1   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58  $ reset unit, 8 in parallel, body at its source like the array
-XU2   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
-XU3   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
-XU4   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
-XU5   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
-XU6   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
-XU7   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
-XU8   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=2       l=20      ad=0.58   as=0.58   pd=4.58   ps=4.58
+XU1   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=6       l=20      ad=1.74   as=1.74   pd=12.58  ps=12.58 $ reset unit, 8 in parallel, body at its source like the array
+XU2   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=6       l=20      ad=1.74   as=1.74   pd=12.58  ps=12.58
+XU3   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=6       l=20      ad=1.74   as=1.74   pd=12.58  ps=12.58
+XU4   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=6       l=20      ad=1.74   as=1.74   pd=12.58  ps=12.58
+XU5   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=6       l=20      ad=1.74   as=1.74   pd=12.58  ps=12.58
+XU6   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=6       l=20      ad=1.74   as=1.74   pd=12.58  ps=12.58
+XU7   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=6       l=20      ad=1.74   as=1.74   pd=12.58  ps=12.58
+XU8   vgfr     vgfr      usrc    usrc sky130_fd_pr__pfet_01v8_lvt w=6       l=20      ad=1.74   as=1.74   pd=12.58  ps=12.58
 XK01  vgfr     ngate     stack1  vss  sky130_fd_pr__nfet_01v8     w=2       l=2       ad=0.58   as=0.58   pd=4.58   ps=4.58  $ one finger of XMn1, 16 in series sink 5 uA / 320
 XK02  stack1   ngate     stack2  vss  sky130_fd_pr__nfet_01v8     w=2       l=2       ad=0.58   as=0.58   pd=4.58   ps=4.58
 XK03  stack2   ngate     stack3  vss  sky130_fd_pr__nfet_01v8     w=2       l=2       ad=0.58   as=0.58   pd=4.58   ps=4.58

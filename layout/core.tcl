@@ -52,7 +52,7 @@ set sizes {
              xhold_p2      pfet_01v8         0.42    20     1
              xhold_dummy   nfet_01v8         0.5     13     1
              xclamp        pfet_01v8         1       1      1
-             reset_unit    pfet_01v8_lvt     2       20     1
+             reset_unit    pfet_01v8_lvt     6       20     1
              XSi           nfet_01v8         2       0.15   1
              XMb1          nfet_01v8         2       8      1
              XMb2          nfet_01v8         2       8      1
