@@ -280,34 +280,100 @@ with the sign-off rules beside it.
 5. Systematic gain change with leakage
 ======================================
 
-Between 10 pA and 2 nA the gain rises by 2.2% at ff_hot and by 3.7 to 4.9%
-at the fast-passive crossings, before mismatch. Saving each stage's waveform
-in the leak bench at ff, 1.71 V, 70 C with fast passives shows that the
-change appears at the integrator's output (+1.65%), and that the shaper turns
-the different pulse shape at out2 into +3.7% at its peak. The Sallen-Key loop
-gain is the same at both leakages, so the shaper adds no error of its own.
-The schematic shows the same change as the extraction (3.98% against 3.66%),
-and holding the integrator's reference on in removes only 0.4%.
+Between 10 pA and 2 nA the gain rose by 4.67% at ss, 1.71 V, 70 C with fast
+passives before mismatch, and by up to 6.82% with it. The figures of this
+section come from the leak bench at that crossing, by ``signoff sim
+crossings/crossings.toml leak --corner ss_hot_fast``, on scratch copies of
+commit 0c9c4a7 with the change named.
 
-At 10 pA the reset device works in its linear region with 3 to 7 mV across
-it, and the copies see a few millivolts more, because sum sits below in by
-the integrator's offset. The likely cause is that the copies' current then
-follows out1 differently from Mf's at 10 pA, so that their zero does not
-track the pole of Mf there as it does at 2 nA. The runs support this only in
-part: a larger vgf offset, which moves Mf out of deep triode, took the change
-at the worst crossing from 4.87 to 4.67% with one more segment (in the
-design) and to 4.02% with four (a scratch run, not kept, because the wake
-then settles after ready), and the spread over mismatch grows where Mf works
-at the least voltage. The plan's dark-current compensation,
-which would also remove most of the baseline shift, is not built and stands
-in signoff/pending.
+Saving every stage showed that the step at out1 is already 4 to 6% larger at
+2 nA during the first 0.3 us, and that in, sum, out2 and out carry the same
+ratio. A charge of 0.4 fC gives the same ratio, so the cause is linear. An
+ac run of the charge amplifier at both leakages (300 kHz, schematic) gives a
+feedback capacitance of 280 fF at 10 pA against 254 fF at 2 nA. Removing the
+hold switch, the copies or the pole-zero capacitors leaves this difference in
+place, and so does holding vgf with 34 pF. The extra capacitance belongs to
+the reset device itself. At 10 pA it works in deep triode with 3.5 mV across
+it, and its channel then couples in to out1. The copies, whose drains sit at
+sum a few millivolts lower, carry less of that charge into the integrator,
+so the charge gain is lower at 10 pA.
 
-A dark-current compensation must take the copies' DC current out of sum but
-leave their signal current, which carries the pole-zero cancellation. Its
-filter must therefore be about 100 times slower than the shaping (near
-200 us) to disturb the cancellation by less than 2%. After hold opens, the
-copies' current climbs with out1 over about 20 us, so a filter that slow
-settles the baseline long after the 50 us wake limit unless it is bypassed
-during the wake, as the bias filters are. That bypass, and where the sensing
-unit sits in the drawn reset array, are the open parts of its design.
+The fix keeps Mf out of deep triode at 10 pA. The vgf offset grew from 12 to
+24 resistor segments (0.31 V at 2 nA and tt), so Mf has 70 to 80 mV across it
+at 10 pA at the fast-passive crossings. The gain change at the crossing fell
+from 4.67 to 2.63% with 20 segments and to 1.65% with 24, which was kept. A
+cascode-gate diode of 6 um instead of 8 um took 2% off at this crossing,
+where the fold cascode sat 0.175 V below out1 at 10 pA, but added 0.2% at ff,
+1.71 V, 70 C, so it was not kept. An ideal sink of the copies' 39.8 nA at sum
+took only 0.6% off, which shows that a dark-current compensation would not
+repair the gain change.
 
+The larger offset leaves the wake in place. At the five corners with 5
+mismatch samples the output settles within 25 to 35 us and ready rises at
+40.25 us, as before. out1 at 2 nA reaches 1.09 V at ff, 1.71 V, 70 C, and INL
+there stays at 0.19%.
+
+6. Dark-current compensation
+============================
+
+The plan keeps a dark-current compensation as the repair if the baseline
+shift or the gain change keeps less than 10% margin. With the reset units of
+2/20 um the baseline shift with mismatch reached 181.95 mV at ff_cold. Its
+spread is the ratio error between Mf, a single unit, and the twenty copies.
+The units are now 6/20 um (120 um2), which cuts that spread by the square
+root of three. Over 10 samples the shift then reaches at most 177.2 mV at
+ff_cold (``signoff sim signoff/mudex.toml leak --corner ff_cold --samples
+10``, commit f64891d) and 174.4 mV at the crossings (doc/crossings.rst,
+section 4), and the gain change at most 2.30%. The compensation is therefore
+not built.
+
+It would also be costly. It must take the copies' DC current out of sum but
+leave their signal current, which carries the pole-zero cancellation, so its
+filter must be about 100 times slower than the shaping (near 200 us) to
+disturb the cancellation by less than 2%. A subthreshold mirror filters with
+C n Vt / I, so the same filter is 200 times slower at 10 pA, and after each
+wake it would settle the baseline in milliseconds at intermediate leakage
+unless it were bypassed and then held by a buffer of its own.
+
+7. Review of the margin changes
+===============================
+
+The changes of sections 5 and 6 alter the reset array and the vgf offset that
+the plan fixed, so the plan was worked through once more for the cases they
+touch. Each case below has its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Finding
+     - Test or run
+   * - M1
+     - a larger offset raises out1 at 2 nA, with the least headroom at ff,
+       1.71 V, 70 C and 8 fC
+     - minor
+     - out1 reaches 1.09 V there, and the PMOS cascode and load keep their
+       saturation
+     - hit at the crossings, INL 0.19% at ff_hot_low (doc/crossings.rst)
+   * - M2
+     - out1 must climb 0.31 V after hold opens, twice as far as before
+     - minor
+     - the copies hand N I_L to the integrator as before, and the output
+       settles ahead of ready
+     - wake at every corner with 5 mismatch samples
+   * - M3
+     - the vgf buffer drives three times the gate area
+     - minor
+     - the follower is a single stage, so the larger load lowers its
+       crossing and leaves its margin near 92 degrees
+     - loop at every corner and at the crossings
+   * - M4
+     - the wider units load out1 and raise the charge amplifier's input
+       capacitance through Mf
+     - minor
+     - the charge amplifier's margin rises, and ENC falls because Mf no
+       longer works in deep triode at 10 pA
+     - loop and noise at every corner and at the crossings

@@ -301,3 +301,30 @@ long as on the same netlist with the fingers merged, with the same figures to
 four digits (hit at tt, 10 pA). The channel configurations simulate the
 extraction with its fingers merged into the schematic's devices
 (scripts/merge_fingers.py, make extract).
+
+7. Margins at the crossings
+===========================
+
+7.1 Feedback capacitance of a reset device in deep triode
+---------------------------------------------------------
+The gain rose by 4.7% from 10 pA to 2 nA at ss, 1.71 V, 70 C with fast
+passives, and by up to 6.8% with mismatch. At 10 pA the reset device had
+3.5 mV across it, and its channel added about 26 fF between in and out1 that
+the copies, a few millivolts further from triode, did not match. Doubling the
+vgf offset to 24 segments keeps 70 to 80 mV across Mf at 10 pA, and the change
+falls to 1.7% (design review, section 5).
+
+7.2 Baseline spread of a single feedback unit
+---------------------------------------------
+With units of 2/20 um the baseline shift over 10 mismatch samples reached
+184 mV at ff_cold, with a sigma of 6.7 mV from the ratio of Mf to its copies.
+Units of 6/20 um bring the sigma to 4.0 mV and the worst sample to 177 mV.
+Units of 4/20 um left 180 mV on the schematic, at the edge of a 10% margin.
+
+7.3 Tuning grid against the baseline
+------------------------------------
+A code step of 0.0875 R_nom instead of 0.08 brings the replica back within 5%
+at every corner and crossing, but it sets a longer Ri at the fast-passive
+crossings, and the baseline shift with mismatch then reaches 180.7 mV at ff,
+1.71 V, 70 C with fast passives. The step stays at 0.08 R_nom
+(doc/tuning.rst, section 5).

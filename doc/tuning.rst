@@ -116,3 +116,47 @@ at 1.85 us (doc/crossings.rst).
 The planted fault of signoff/mudex.toml moves the comparator's reference to
 the divider's upper tap. The replica then trips at 1.39 RC, and the tuning row
 reads up to 43% in the same CI run.
+
+5. Range at the crossings
+=========================
+
+Over the corners and the crossings the replica's RC factor spans 0.71 (ss,
+1.71 V, -20 C, fast passives) to 1.36 (ff, 1.89 V, 70 C, slow passives), a
+ratio of 1.92. Eight codes in uniform steps of s R_nom cover it only if
+7 s reaches about 0.62, so s must be near 0.0875 or more. Half a step is
+then 5.8% of the RC at code 0, before the count's own quantization, so no
+3-bit grid keeps the residual within 5% wherever the RC factor lies in that
+range. A fourth code bit would. Three grids were run with the tuning bench
+at the five corners and the five crossings, 5 mismatch samples each
+(``signoff sim CONFIG tuning --corner C --samples 5``, scratch copies of
+commit f64891d with rtl/seq.sv and the bench's residual changed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Grid, R / R_nom
+     - Worst residual (%)
+     - Where
+     - Kept
+   * - 0.76 + 0.08 k
+     - 6.5
+     - ss, 1.71 V, -20 C, fast passives, beyond code 7
+     - yes
+   * - 0.7336 + 0.0888 k
+     - 6.2
+     - ss_hot, on the boundary of codes 0 and 1
+     - no
+   * - 0.76 + 0.0875 k
+     - 4.8
+     - ff, 1.71 V, 70 C, fast passives
+     - no
+
+The third grid meets the row everywhere, but it leaves the tuned RC 4%
+long at the fast-passive crossings, where the baseline shift with mismatch
+then reaches 180.7 mV, less than the 10% margin that the baseline keeps
+(leak with 10 samples at ff, 1.71 V, 70 C, fast passives, on that grid drawn
+into the core, not kept). The baseline is a limit of the
+specification and the residual a row of the project's own, and the peaking
+time that the residual protects stays in its window with the first grid
+(1.87 us at the worst crossing), so the first grid is kept and the crossing
+stands in signoff/pending.
