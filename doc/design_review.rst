@@ -48,8 +48,8 @@ missing.
    * - R4
      - reset units of 2 um2 give 4% gain-change sigma
      - serious
-     - units of pfet_01v8_lvt 2/20 um (40 um2), each its own instance, with
-       dummies
+     - units of pfet_01v8_lvt 6/20 um (120 um2, section 6), each its own
+       instance, with dummies
      - leak with 10 mismatch samples at every corner
      - run
    * - R5
@@ -195,17 +195,18 @@ of ``signoff run signoff/mudex.toml`` (extracted core) unless a row names
        segment (doc/noise.rst)
      - noise at every corner on the extracted core, at the tuned code, and
        at the crossings
-     - run; 127 to 155 e at the five corners, 160.5 e at one crossing
+     - run; 118.6 to 149.3 e at the five corners, at most 152.9 e at the
+       crossings, met
    * - V4
      - leakage moves the gain systematically, 4.67% with mismatch at ff,
        1.71 V, 70 C, fast passives
      - minor
-     - the systematic part was traced to the integrator's output
-       (section 5), and one more vgf segment took 0.2% off it. The
-       dark-current compensation is not built. With mismatch the gain change
-       is at most 3.48% at the five corners and misses 5% at two crossings
+     - the systematic part was traced to the reset device in deep triode at
+       10 pA (section 5), and the vgf offset doubled to keep it out. With
+       mismatch the gain change is at most 1.06% at the five corners and
+       2.30% at the crossings
      - leak at every corner with 10 samples, and at the crossings
-     - run; listed in signoff/pending
+     - run, met
    * - V5
      - the gain margin follows the absolute MIM
      - minor
@@ -271,11 +272,12 @@ with the sign-off rules beside it.
    * - W5
      - the tuning moves the worst baseline shift to the fast corners
      - minor
-     - measured again with the tuning. With mismatch the shift reaches
-       181.95 mV at ff_cold, 9.0% inside its limit, so the dark-current
-       compensation is due. It is not built
+     - measured again with the tuning. The reset units grew to 6/20 um, and
+       with mismatch the shift reaches 177.2 mV at ff_cold and 174.4 mV at
+       the crossings, more than 10% inside its limit, so the dark-current
+       compensation is not built (section 6)
      - leak at every corner with 10 samples, and at the crossings
-     - run; listed in signoff/pending
+     - run, met
 
 5. Systematic gain change with leakage
 ======================================
@@ -322,10 +324,9 @@ shift or the gain change keeps less than 10% margin. With the reset units of
 spread is the ratio error between Mf, a single unit, and the twenty copies.
 The units are now 6/20 um (120 um2), which cuts that spread by the square
 root of three. Over 10 samples the shift then reaches at most 177.2 mV at
-ff_cold (``signoff sim signoff/mudex.toml leak --corner ff_cold --samples
-10``, commit f64891d) and 174.4 mV at the crossings (doc/crossings.rst,
-section 4), and the gain change at most 2.30%. The compensation is therefore
-not built.
+ff_cold in the CI run at commit b70cc65 and 174.4 mV at the crossings
+(doc/crossings.rst, section 4), and the gain change at most 2.30%. The
+compensation is therefore not built.
 
 It would also be costly. It must take the copies' DC current out of sum but
 leave their signal current, which carries the pole-zero cancellation, so its

@@ -12,7 +12,7 @@ by the output per electron of a 1 fC charge in the same deck
 noise deck at the code that it found, on static levels.
 
 With the core extracted and each corner at its tuned code, the CI run of
-``signoff run signoff/mudex.toml`` at commit d0dc83e gives the following ENC.
+``signoff run signoff/mudex.toml`` at commit b70cc65 gives the following ENC.
 
 .. list-table::
    :header-rows: 1
@@ -22,22 +22,25 @@ With the core extracted and each corner at its tuned code, the CI run of
      - ENC (e)
    * - tt
      - 3
-     - 140.4
+     - 133.6
    * - ss_hot
      - 0
-     - 155.0
+     - 149.3
    * - ss_cold
      - 1
-     - 134.4
+     - 130.2
    * - ff_hot
      - 6
-     - 144.2
+     - 133.8
    * - ff_cold
      - 7
-     - 127.0
+     - 118.6
 
-At the crossings, by ``make crossings`` at commit 0690f31, ENC lies between
-121.1 and 160.5 e (doc/crossings.rst).
+At the crossings, by ``make crossings`` at commit f64891d, ENC lies between
+115.1 and 152.9 e (doc/crossings.rst). Before the reset device was kept out
+of deep triode at 10 pA (design review, section 5), the same runs gave 127.0
+to 155.0 e at the corners (CI at commit d0dc83e) and up to 160.5 e at the
+crossings.
 
 The repairs of section 3 were made on the schematic at code 3, before the
 tuning and the extraction, with the vgf offset at eleven segments. The table

@@ -71,7 +71,7 @@ crossing time and the residual error of the tuned RC,
 |crossing / 6.16 us x (0.76 + 0.08 code) - 1|. Its row holds the residual to
 5%, half of the widest step plus one count, over 5 mismatch samples. The
 following table is from the CI run of ``signoff run signoff/mudex.toml`` at
-commit d0dc83e.
+commit b70cc65.
 
 .. list-table::
    :header-rows: 1
@@ -82,36 +82,36 @@ commit d0dc83e.
      - Code
      - Residual, worst of 5 (%)
    * - tt
-     - 6.14 to 6.15
+     - 6.14 to 6.19
      - 1.00
      - 3
-     - 0.29
+     - 0.43
    * - ss_hot
-     - 7.84 to 7.85
+     - 7.84 to 7.90
      - 1.27
      - 0
-     - 3.26
+     - 3.33
    * - ss_cold
-     - 7.50 to 7.51
+     - 7.49 to 7.55
      - 1.22
      - 1
-     - 2.62
+     - 2.95
    * - ff_hot
-     - 4.86 to 4.87
+     - 4.86 to 4.90
      - 0.79
      - 6
-     - 2.17
+     - 2.24
    * - ff_cold
-     - 4.65
+     - 4.64 to 4.68
      - 0.76
      - 7
-     - 0.43
+     - 0.50
 
-The peaking time at the tuned code lies between 1.96 and 2.10 us at the five
+The peaking time at the tuned code lies between 1.98 and 2.12 us at the five
 corners (hit, same run), against 1.51 to 2.53 us untuned. At the crossing of
 slow transistors, -20 C and fast passives the RC factor falls to 0.71, below
 the code range, and the residual reaches 6.5% while the peaking time stays
-at 1.85 us (doc/crossings.rst).
+at 1.87 us (doc/crossings.rst).
 
 The planted fault of signoff/mudex.toml moves the comparator's reference to
 the divider's upper tap. The replica then trips at 1.39 RC, and the tuning row

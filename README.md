@@ -38,7 +38,7 @@ The blocks are described in the following table.
 | Block | File | Function |
 |---|---|---|
 | csa | cells/csa.sp | Folded cascode, pfet_01v8 input of 1000/0.5 um at 450 uA, Cf and Ct of 300 fF, hold switch, sleep clamp |
-| reset | cells/reset.sp | Mf and its 20 copies, pfet_01v8_lvt 2/20 um units in a well at out1, with dummies |
+| reset | cells/reset.sp | Mf and its 20 copies, pfet_01v8_lvt 6/20 um units in a well at out1, with dummies |
 | pz | cells/pz.sp | 20 x Cf into a two-stage integrator, Ci of 900 fF, Ri of 1.15 MOhm in taps |
 | core | cells/core.sp, layout/core.tcl | csa, reset and pz, drawn by a Magic script from the kit's device generators |
 | shaper | cells/shaper.sp | Sallen-Key low-pass of gain 3.33 with tapped resistors and a reference buffer |
@@ -75,25 +75,25 @@ its reason, and so does every part not built yet.
 
 Each figure below is the worst over the five corners (and over the mismatch
 samples where a row has them), as the CI run of `signoff run
-signoff/mudex.toml` at commit d0dc83e printed it.
+signoff/mudex.toml` at commit b70cc65 printed it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt: whole channel woken by its sequencer, peak for 4 fC through Ct | 64 to 96 mV | 79.9 mV | tt | met |
-| function: the same at every corner | 64 to 96 mV | 78.3 (78.3 to 80.4) mV | ss_hot | met |
-| gain: best-fit slope from 0.2 to 8 fC | 16 to 24 mV/fC | 16.71 (16.71 to 21.95) mV/fC | ss_hot, 10 pA | met |
-| peaking: 5% to peak, tuned | 1.5 to 2.5 us | 2.10 (1.96 to 2.10) us | ss_cold, 2 nA | met |
-| inl: 0.2 to 8 fC | at most 1% | 0.23% | ff_hot, 10 pA | met (stretch 0.3% met) |
-| enc: 5 pF, 10 pA, .noise estimate | at most 200 e | 155.0 (127.0 to 155.0) e | ss_hot | met (stretch 120 e missed) |
-| leak_gain: 10 pA to 2 nA, 10 mismatch samples | at most 5% | 3.48% | ff_hot | met |
-| leak_baseline: 10 pA to 2 nA | at most 200 mV | 166.4 mV | ff_cold | met |
+| function_tt: whole channel woken by its sequencer, peak for 4 fC through Ct | 64 to 96 mV | 79.6 mV | tt | met |
+| function: the same at every corner | 64 to 96 mV | 78.0 (78.0 to 79.9) mV | ss_hot | met |
+| gain: best-fit slope from 0.2 to 8 fC | 16 to 24 mV/fC | 16.68 (16.68 to 21.84) mV/fC | ss_hot, 10 pA | met |
+| peaking: 5% to peak, tuned | 1.5 to 2.5 us | 2.12 (1.98 to 2.12) us | ss_cold, 10 pA | met |
+| inl: 0.2 to 8 fC | at most 1% | 0.09% | ff_hot, 10 pA | met (stretch 0.3% met) |
+| enc: 5 pF, 10 pA, .noise estimate | at most 200 e | 149.3 (118.6 to 149.3) e | ss_hot | met (stretch 120 e missed) |
+| leak_gain: 10 pA to 2 nA, 10 mismatch samples | at most 5% | 1.06% | ff_cold | met |
+| leak_baseline: 10 pA to 2 nA | at most 200 mV | 168.1 mV | ff_cold | met |
 | wake: enable to settled, 2 nA | at most 50 us | 40.3 us | every corner, set by ready | met |
 | power: active | at most 1.7 mW | 1.30 mW | tt | met |
 | sleep: supply current asleep at 70 C | at most 2 uA | 0.79 uA | ff_hot | met |
-| stability_csa: 5 pF, hold open at 10 pA and 2 nA, hold closed | at least 60 deg | 113.5 deg | ss_hot | met |
-| stability_integrator | at least 60 deg | 105.3 deg | ss_hot | met |
+| stability_csa: 5 pF, hold open at 10 pA and 2 nA, hold closed | at least 60 deg | 114.3 deg | ss_hot | met |
+| stability_integrator | at least 60 deg | 105.6 deg | ss_hot | met |
 | stability_shaper | at least 60 deg | 80.7 deg | ss_cold | met |
-| startup: enable, 1 us and 100 us supply ramps, to 1% of final | at most 10 us | 1.68 us | ss_hot | met |
+| startup: enable, 1 us and 100 us supply ramps, to 1% of final | at most 10 us | 1.69 us | ss_hot | met |
 | model, logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | | | not built yet |
 
 The project adds rows of its own, all met in the same run.
@@ -101,28 +101,28 @@ The project adds rows of its own, all met in the same run.
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | stability_reference: shaper reference buffer | at least 60 deg | 69.4 deg | ff_hot |
-| stability_vgf: bias vgf buffer | at least 60 deg | 89.5 deg | ss_hot |
-| leak_settled: share of 2 nA that Mf carries when the charge arrives | at least 99% | 99.68% | ss_hot |
-| leak_baseline_mismatch: 10 samples at every corner | at most 200 mV | 182.0 mV | ff_cold |
-| wake_drift_baseline: after ready, 5 samples at every corner | at most 10 mV | 2.0 mV | ff_cold |
-| wake_drift_gain: after ready, 5 samples at every corner | at most 2% | 0.37% | ss_hot |
+| stability_vgf: bias vgf buffer | at least 60 deg | 91.7 deg | ss_hot |
+| leak_settled: share of 2 nA that Mf carries when the charge arrives | at least 99% | 99.20% | ss_hot |
+| leak_baseline_mismatch: 10 samples at every corner | at most 200 mV | 177.2 mV | ff_cold |
+| wake_drift_baseline: after ready, 5 samples at every corner | at most 10 mV | 4.3 mV | tt |
+| wake_drift_gain: after ready, 5 samples at every corner | at most 2% | 0.82% | ff_cold |
 | wake_ready: ready before the channel has settled | at most 0 us | 0 us | every corner |
-| tuning_residual: replica RC at the tuned code, 5 samples at every corner | at most 5% | 3.26% | ss_hot |
+| tuning_residual: replica RC at the tuned code, 5 samples at every corner | at most 5% | 3.33% | ss_hot |
 
 The drawn core passes its own configuration in the same CI run: `signoff run
 signoff/core.toml` ends SIGNOFF PASS, with zero DRC errors in the kit's
 KLayout deck and Magic's full rules, an LVS match, and a phase margin of the
 charge amplifier on the extracted core alone with 5 pF at its input of
-113.6 deg (ss_hot) against at least 60 deg. The core measures 599 by 239 um,
-and its extraction holds 5.17 pF of wiring capacitance.
+114.4 deg (ss_hot) against at least 60 deg. The core measures 596 by 244 um,
+and its extraction holds 5.46 pF of wiring capacitance.
 
 Both planted faults are caught in that run: the tuning comparator on the
 wrong divider tap fails tuning_residual (43%), and a pole-zero copy's drain
 on the charge input fails the core's LVS.
 
-The whole of CI (`bash .ci/run` on a clean clone with 8 cores) took 15.2
-minutes of wall time and 109 minutes of user CPU time at commit d0dc83e, and
-16.5 and 117 minutes at commit 648f927, which gave the same figures. The crossings of the ranges,
+The whole of CI (`bash .ci/run` on a clean clone with 8 cores) took 26.6
+minutes of wall time and 139 minutes of user CPU time at commit b70cc65,
+while other simulations shared the machine. The crossings of the ranges,
 outside CI, are in doc/crossings.rst.
 
 ## 4. Use
