@@ -29,7 +29,7 @@ OP_CELLS_bias   := cells/bias.sp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup rtl synth layout extract picture op function unit test crossings clean
+.PHONY: all setup rtl synth layout extract picture op function unit test crossings gating clean
 
 all: rtl synth layout extract
 
@@ -138,6 +138,11 @@ test: all unit
 # recorded in doc/crossings.rst.
 crossings: all
 	$(SIGNOFF) run crossings/crossings.toml
+
+# The kit-cell sequencer through its whole wake and past ready, outside CI.
+# The figures are recorded in the datasheet.
+gating: all
+	$(SIGNOFF) run records/records.toml
 
 clean:
 	rm -rf $(BUILD)
