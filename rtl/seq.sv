@@ -41,6 +41,7 @@ module seq #(
         READY  = 2'd3
     } state_t;
 
+    logic                   clock_enable;
     logic                   gated_clk;
     logic                   awake_n;
     logic [1:0]             sync;
@@ -56,10 +57,14 @@ module seq #(
 
     // The gate's latch is the first synchronising stage for en. Both stages
     // behind it, and the state, are held in reset while en is low, so the
-    // channel sleeps at once and no clock edge reaches a flop asleep.
+    // channel sleeps at once and no clock edge reaches a flop asleep. The
+    // edge that raises ready is the last one until en falls, so no flop
+    // switches while the channel measures.
+    assign clock_enable = en & ~ready;
+
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK  (clk),
-        .GATE (en),
+        .GATE (clock_enable),
         .GCLK (gated_clk)
     );
 
