@@ -29,7 +29,7 @@ OP_CELLS_bias   := cells/bias.sp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup rtl synth layout extract picture op function unit test crossings clean
+.PHONY: all setup rtl synth layout extract picture op function unit test crossings flow clean
 
 all: rtl synth layout extract
 
@@ -43,7 +43,7 @@ setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make > /dev/null
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check pytest
-	@for tool in $(SIGNOFF) ngspice iverilog vvp yosys magic; do \
+	@for tool in $(SIGNOFF) ngspice iverilog vvp yosys magic openroad; do \
 	    command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/sky130A || { echo "missing PDK under $(PDK_ROOT)"; exit 1; }
@@ -138,6 +138,11 @@ test: all unit
 # recorded in doc/crossings.rst.
 crossings: all
 	$(SIGNOFF) run crossings/crossings.toml
+
+# The sequencer through the kit's stock OpenROAD flow, as the bench flow of
+# signoff/mudex.toml runs it in CI. Recorded in doc/flow.rst.
+flow:
+	flow/flow.sh $(BUILD)/flow
 
 clean:
 	rm -rf $(BUILD)

@@ -154,6 +154,7 @@ Other targets are the following.
 | `make picture` | Writes doc/core_layout.png from the layout (needs the KLayout module of $PYTHON_EXE) |
 | `make crossings` | Runs the shortest benches at the crossings of the ranges (doc/crossings.rst), outside CI |
 | `make op` | Operating point of every block at every corner, recorded in doc/op_points.txt |
+| `make flow` | Runs the sequencer through the kit's stock OpenROAD flow (doc/flow.rst), as the bench flow of signoff/mudex.toml does in CI |
 | `make unit` | The tests of the project's scripts alone |
 
 ## 5. Documents
@@ -163,6 +164,7 @@ The following documents describe the design.
 | Document | Contents |
 |---|---|
 | doc/tuning.rst | Time-constant tuning: replica, comparator, count and code |
+| doc/flow.rst | The sequencer through the stock OpenROAD flow: corners, derate, floorplan, figures |
 | doc/noise.rst | Noise paths and the share of each source |
 | doc/crossings.rst | Figures at the crossings of the ranges |
 | doc/design_review.rst | Cases from the reviews, with their fixes and runs |
