@@ -29,7 +29,7 @@ OP_CELLS_bias   := cells/bias.sp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup rtl synth layout extract picture op function unit test crossings gating flow clean
+.PHONY: all setup rtl synth layout extract picture op function unit test crossings gating flow plots clean
 
 all: rtl synth layout extract
 
@@ -143,6 +143,11 @@ crossings: all
 # The figures are recorded in the datasheet.
 gating: all
 	$(SIGNOFF) run records/records.toml
+
+# Datasheet plots from the last run of signoff/mudex.toml, whose name RUN gives
+# (make plots RUN="CI run at commit ...")
+plots:
+	$(PYTHON) scripts/plots.py $(BUILD)/signoff/mudex/spec "$(RUN)" doc
 
 # The sequencer through the kit's stock OpenROAD flow, as the bench flow of
 # signoff/mudex.toml runs it in CI. Recorded in doc/flow.rst.
