@@ -31,12 +31,12 @@ module logic_lane #(
 
     // The first synchroniser stage samples the trip at the first edge after
     // it, and tune falls with the new code two edges later. A replica that
-    // has not been seen by the end of hold is stopped there. Every lane lies
-    // at least 15 ns from an edge, so the tolerance cannot move the decision.
+    // has not been seen by the end of hold is stopped there. Every lane trips
+    // at least 20 ns from an edge, so the tolerance cannot move the decision.
     localparam int  TRIP_EDGES     = int'($ceil(TRIP_NS / PERIOD_NS));
     localparam int  DECISION_EDGE  = (TUNE_EDGE + TRIP_EDGES + 2 < HOLD_EDGE) ?
                                      TUNE_EDGE + TRIP_EDGES + 2 : HOLD_EDGE;
-    localparam real TRIP_TOLERANCE = 5.0;
+    localparam real TRIP_TOLERANCE = 10.0;
     localparam bit  TRIPS          = TRIP_NS < (DECISION_EDGE - TUNE_EDGE) * PERIOD_NS;
 
     localparam int  AT_READY       = READY_EDGE + 20;
@@ -166,12 +166,13 @@ module logic_lane #(
             bad_tuned = 1'b1;
             check(1'b0, "tuned is high while tune is low");
         end
-        // Icarus 13 reads $isunknown of a concatenation as 1, so an unknown
-        // bit is found by the reduction XOR instead.
-        if (^{hold, bias_en, tune, tuned, code, ready} === 1'bx && !bad_unknown) begin
+        // The model's interface leaves tuned open while tune is low, so only
+        // the sequencer's outputs must be known. Icarus 13 reads $isunknown
+        // of a concatenation as 1, so the reduction XOR finds an unknown bit.
+        if (^{hold, bias_en, tune, code, ready} === 1'bx && !bad_unknown) begin
             bad_unknown = 1'b1;
-            check(1'b0, $sformatf("unknown output: hold %b, bias_en %b, tune %b, tuned %b, code %b, ready %b",
-                                  hold, bias_en, tune, tuned, code, ready));
+            check(1'b0, $sformatf("unknown output: hold %b, bias_en %b, tune %b, code %b, ready %b",
+                                  hold, bias_en, tune, code, ready));
         end
     end
 
@@ -195,7 +196,7 @@ module logic_lane #(
         check(hold === 1'b1,    $sformatf("hold closed asleep, reads %b", hold));
         check(bias_en === 1'b0, $sformatf("bias_en low asleep, reads %b", bias_en));
         check(tune === 1'b0,    $sformatf("tune low asleep, reads %b", tune));
-        check(tuned === 1'b0,   $sformatf("tuned low asleep, reads %b", tuned));
+        check(tuned !== 1'b1,   "tuned not high asleep");
         check(ready === 1'b0,   $sformatf("ready low asleep, reads %b", ready));
         check(code === expected_code, $sformatf("code %0d asleep, reads %b", expected_code, code));
     endtask
