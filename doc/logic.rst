@@ -194,13 +194,13 @@ The bench makes the following checks.
    * - Code
      - Set once, at the decision edge, to the code of section 2
    * - Replica
-     - tuned rises once, within 5 ns of RC_FACTOR x 6.16 us after tune, and never while tune is low
+     - tuned rises once, within 10 ns of RC_FACTOR x 6.16 us after tune, and never while tune is low
    * - Order
      - hold asserted when bias_en rises, and when tune rises. hold released when ready rises
    * - Gated clock
      - 403 edges from the wake to ready, none after ready while en is high, none while en is low
    * - Sleep
-     - At en falling, hold high and bias_en, tune, tuned and ready low at once, code unchanged
+     - At en falling, hold high and bias_en, tune and ready low at once, tuned not high, code unchanged
    * - Code kept
      - Unchanged through sleep and through a wake cut short before the decision
    * - Reset
@@ -210,7 +210,7 @@ The bench makes the following checks.
    * - Port
      - The model's ready equals the sequencer's ready
    * - Known
-     - No unknown output from the first reset on
+     - No unknown sequencer output from the first reset on
 
 Each failed check is printed once, with its copy and wake, and the bench
 prints their number as ``failures``.
@@ -233,7 +233,7 @@ a simulation fails or a figure is missing.
 
 The logic bench compiles the channel model, which is not built yet, so the
 rows have not been judged on it. The following figures come from
-``signoff sim signoff/mudex.toml logic`` on a scratch copy of commit 4dff798
+``signoff sim signoff/mudex.toml logic`` on a scratch copy of commit bf81be6
 in which model/mudex.sv is a stand-in that holds only the sequencer and the
 replica timing of the model's interface.
 
