@@ -328,3 +328,20 @@ at every corner and crossing, but it sets a longer Ri at the fast-passive
 crossings, and the baseline shift with mismatch then reaches 180.7 mV at ff,
 1.71 V, 70 C with fast passives. The step stays at 0.08 R_nom
 (doc/tuning.rst, section 5).
+
+8. Logic
+========
+
+8.1 False unknowns from a concatenation
+---------------------------------------
+Icarus Verilog 13 returned 1 from ``$isunknown`` of a concatenation whose
+bits were all known, which gave 285 false failures in the sequencer's bench.
+The bench compares the reduction XOR of the outputs with ``'x`` instead.
+
+8.2 Reset missed at time zero
+-----------------------------
+A bench that drove en low from time zero never raised awake_n, so the
+asynchronous reset saw no edge, the flops stayed unknown, and the state fell
+into the default branch with ready high. Real flops reset on the level, so
+this is a race of the simulation alone. Both logic benches start their
+inputs unknown.
