@@ -1,0 +1,44 @@
+* model_channel: whole channel woken by its sequencer, then 4 fC from the pixel
+* =============================================================================
+* channel.sp  Transistor reference for the model's peak at 4 fC
+* =============================================================================
+
+.include benches/fixtures.sp
+.include benches/cosim/sequencer.sp
+.include cells/channel.sp
+
+.param ileak=10p
+
+Vdd        vdd 0 {vdd}
+Xpixel     in 0 pixel ileak={ileak}
+Xstimulus  clk rst_n en 0 wake_stimulus twake=1u
+Xsequencer clk rst_n en tuned hold_i bias_en_i tune_i code0_i code1_i code2_i ready vdd 0 sequencer
+Xchannel   in test out hold_i bias_en_i tune_i code0_i code1_i code2_i tuned vdd 0 channel
+Rtest      test 0 50
+Cload      out 0 2p
+
+* -----------------------------------------------------------------------------
+* Charge
+* -----------------------------------------------------------------------------
+
+* 4 fC collected over 100 ns at 45 us, after ready, from the pixel's current
+* source, so the charge delivered does not depend on the test capacitor.
+Vcharge charge 0 pwl(0 0 45u 0 45.01u 40m 45.1u 40m 45.11u 0)
+Gcharge in 0 charge 0 1u
+
+.option klu
+
+.control
+save out charge ready en code0_i code1_i code2_i
+tran 10n 55u
+wrdata channel.txt v(out) v(charge) v(ready) v(en)
+
+* code found by the wake's tuning
+meas tran bit0 find v(code0_i) at=55u
+meas tran bit1 find v(code1_i) at=55u
+meas tran bit2 find v(code2_i) at=55u
+let code = (bit0 gt 0.9) + 2 * (bit1 gt 0.9) + 4 * (bit2 gt 0.9)
+echo "code = $&code"
+.endc
+
+.end
