@@ -72,25 +72,32 @@ def channel_peak(folder):
     return amplitude, charge_fc
 
 
+def fit_corner(corner):
+    """The tuned code and the model's parameters at one corner, from the
+    tuning run and the block runs."""
+    tuning = corner.run(tuned_run.TUNING_DECK, "tuning")
+    code = tuned_run.tuned_code(tuning)
+    rc_factor = printed(tuning, "crossing_us") / model_fit.REPLICA_CROSSING_US
+
+    front = corner.run(FRONT_DECK, "front", {"code": code})
+    low = replay(corner, code, "low")
+    high = replay(corner, code, "high")
+    bias = corner.run(BIAS_DECK, "bias")
+    swing = corner.run(SWING_DECK, "swing", {"code": code})
+    parameters = model_fit.fit(code, rc_factor, low, high,
+                               printed(front, "reset_low_mv"), printed(front, "reset_high_mv"),
+                               printed(bias, "bias_start_us"), printed(swing, "floor_v"))
+    model_fit.write_parameters(parameters, os.path.join(corner.folder, "parameters.txt"))
+    return code, parameters
+
+
 def main(arguments):
     if arguments:
         print("usage: model_run.py", file=sys.stderr)
         return 2
     try:
         corner = tuned_run.Corner()
-        tuning = corner.run(tuned_run.TUNING_DECK, "tuning")
-        code = tuned_run.tuned_code(tuning)
-        rc_factor = printed(tuning, "crossing_us") / model_fit.REPLICA_CROSSING_US
-
-        front = corner.run(FRONT_DECK, "front", {"code": code})
-        low = replay(corner, code, "low")
-        high = replay(corner, code, "high")
-        bias = corner.run(BIAS_DECK, "bias")
-        swing = corner.run(SWING_DECK, "swing", {"code": code})
-        parameters = model_fit.fit(code, rc_factor, low, high,
-                                   printed(front, "reset_low_mv"), printed(front, "reset_high_mv"),
-                                   printed(bias, "bias_start_us"), printed(swing, "floor_v"))
-        model_fit.write_parameters(parameters, os.path.join(corner.folder, "parameters.txt"))
+        code, parameters = fit_corner(corner)
 
         channel = corner.run(CHANNEL_DECK, "channel")
         channel_code = printed(channel, "code")

@@ -6,18 +6,17 @@
 
 module mudex #(
     parameter real RC_FACTOR      = 1.0,     // replica RC over its typical value
-    // Fitted at tt (model bench); the command and commit are in the model
-    // datasheet, section 4
-    parameter real GAIN_MV_FC     = 19.0,    // peak per fC at 10 pA, small signal
-    parameter real NONLINEARITY   = 0.0,     // quadratic term of the peak, per volt
-    parameter real TAU_US         = 1.12,    // shaping time constant at RC factor 1, code 3
-    parameter real GAIN_LEAK_PCT  = 0.36,    // gain change from 10 pA to 2 nA
-    parameter real BASELINE_V     = 1.30,    // output baseline without leakage
-    parameter real BASELINE_MV_NA = 75.0,    // baseline fall per nA of leakage
-    parameter real RESET_LOW_MV   = 81.5,    // out1 over in at 10 pA
-    parameter real RESET_HIGH_MV  = 292.8,   // out1 over in at 2 nA
-    parameter real BIAS_START_US  = 1.0,     // bias_en to reference currents within 1%
-    parameter real FLOOR_V        = 0.2,     // lowest output level
+    // Fitted at tt by the model bench (MUDEX real-number model, section 4)
+    parameter real GAIN_MV_FC     = 19.03,   // peak per fC at 10 pA, small signal
+    parameter real NONLINEARITY   = -0.0086, // quadratic term of the peak, per volt
+    parameter real TAU_US         = 1.113,   // shaping time constant at RC factor 1, code 3
+    parameter real GAIN_LEAK_PCT  = 0.39,    // gain change from 10 pA to 2 nA
+    parameter real BASELINE_V     = 1.298,   // output baseline without leakage
+    parameter real BASELINE_MV_NA = 73.96,   // baseline fall per nA of leakage
+    parameter real RESET_LOW_MV   = 78.22,   // out1 over in at 10 pA
+    parameter real RESET_HIGH_MV  = 292.7,   // out1 over in at 2 nA
+    parameter real BIAS_START_US  = 0.727,   // bias_en to reference currents within 1%
+    parameter real FLOOR_V        = 0.565,   // lowest output level
     parameter real STEP_NS        = 10.0     // integration step
 ) (
     input  real  in,     // current drawn out of the input node, A (leakage plus signal)
@@ -38,9 +37,9 @@ module mudex #(
     localparam real REPLICA_CROSSING_NS = 6160.0;
     localparam real E2                 = 7.38905609893065;
     // The baseline's share beyond the shape's own DC gain follows the dark
-    // current averaged over this time, far beyond any pulse, so that a
-    // charge does not move it.
-    localparam real DARK_TAU_NS        = 100e3;
+    // current through two poles far below the shaping, so that a charge
+    // barely moves it within its pulse.
+    localparam real DARK_TAU_NS        = 30e3;
 
     logic       hold;
     logic       bias_en;
@@ -136,7 +135,8 @@ module mudex #(
     real shaper_b;
     real drop;         // out1 - in
     real i_reset;      // current that Mf carries
-    real dark;         // input current averaged over DARK_TAU_NS
+    real dark_a;       // input current through the two dark-current poles
+    real dark;
     real gain;
     real linear;
     real fall;
@@ -147,6 +147,7 @@ module mudex #(
         shaper_b   = 0.0;
         drop       = 0.0;
         i_reset    = 0.0;
+        dark_a     = 0.0;
         dark       = 0.0;
         out        = 0.0;
     end
@@ -179,7 +180,8 @@ module mudex #(
         integrator = integrator + pole * (feed - integrator);
         shaper_a   = shaper_a + pole * (integrator - shaper_a);
         shaper_b   = shaper_b + pole * (shaper_a - shaper_b);
-        dark       = dark + (1.0 - $exp(-STEP_NS / DARK_TAU_NS)) * (feed - dark);
+        dark_a     = dark_a + (1.0 - $exp(-STEP_NS / DARK_TAU_NS)) * (feed - dark_a);
+        dark       = dark + (1.0 - $exp(-STEP_NS / DARK_TAU_NS)) * (dark_a - dark);
 
         // gain against Mf's drop, nonlinearity, baseline against leakage
         gain   = 1.0 + GAIN_LEAK_PCT / 100.0 * (drop - RESET_LOW_MV * 1e-3)

@@ -6,16 +6,16 @@
 
 module mudex_bench #(
     parameter real RC_FACTOR      = 1.0,
-    parameter real GAIN_MV_FC     = 19.0,
-    parameter real NONLINEARITY   = 0.0,
-    parameter real TAU_US         = 1.12,
-    parameter real GAIN_LEAK_PCT  = 0.36,
-    parameter real BASELINE_V     = 1.30,
-    parameter real BASELINE_MV_NA = 75.0,
-    parameter real RESET_LOW_MV   = 81.5,
-    parameter real RESET_HIGH_MV  = 292.8,
-    parameter real BIAS_START_US  = 1.0,
-    parameter real FLOOR_V        = 0.2,
+    parameter real GAIN_MV_FC     = 19.03,
+    parameter real NONLINEARITY   = -0.0086,
+    parameter real TAU_US         = 1.113,
+    parameter real GAIN_LEAK_PCT  = 0.39,
+    parameter real BASELINE_V     = 1.298,
+    parameter real BASELINE_MV_NA = 73.96,
+    parameter real RESET_LOW_MV   = 78.22,
+    parameter real RESET_HIGH_MV  = 292.7,
+    parameter real BIAS_START_US  = 0.727,
+    parameter real FLOOR_V        = 0.565,
     parameter real STEP_NS        = 10.0
 );
 
