@@ -32,6 +32,9 @@ WAKE_DECK = "benches/model/wake_point.sp"
 IN_RANGE_FC = [0.2 * step for step in range(1, 41)]
 PAST_RANGE_FC = [10.0 + 2.0 * step for step in range(21)]
 LEAKAGES = [10e-12 * 10 ** (step * math.log10(200) / 10) for step in range(11)]
+# Charges of the static deck, as (start ns, fC), in its order
+STATIC_CHARGES = [(5000.0, 4.0), (20000.0, 0.2), (35000.0, 2.0), (50000.0, 8.0),
+                  (65000.0, 12.0), (80000.0, 20.0), (95000.0, 30.0), (110000.0, 50.0)]
 STATIC_LEAKS = {"10p": 10e-12, "100p": 100e-12, "500p": 500e-12, "2n": 2e-9}
 WAKE_LEAKS = {"10p": 10e-12, "200p": 200e-12, "2n": 2e-9}
 SPACING_NS = 15000.0
@@ -76,11 +79,16 @@ def static_points(corner, code):
     gain of 4 fC at each leakage of STATIC_LEAKS."""
     corner.run(STATIC_DECK, "static", {"code": code})
     time, (out, charge) = measure.read_wrdata(os.path.join(corner.folder, "static_sweep.txt"), 2)
+    # The stimulus's own charges: the detection threshold of the largest
+    # would clip the edges of the smallest.
     found = measure.pulses(time, charge, measure.PIXEL_SIEMENS)
-    sweep = [(q, amplitude) for q, amplitude, _, _ in model_fit.pulse_train(time, out, found)]
+    if len(found) < len(STATIC_CHARGES) - 1:
+        raise measure.MeasureError(f"{len(found)} charges found in the static sweep")
+    sweep = [(q, amplitude) for q, amplitude, _, _ in
+             model_fit.pulse_train(time, out, model_fit.found_charges(STATIC_CHARGES))]
     leakage = {}
     for name in STATIC_LEAKS:
-        time, (out, charge) = measure.read_wrdata(os.path.join(corner.folder, f"static_{name}.txt"), 2)
+        time, (out, charge) = measure.read_wrdata(os.path.join(corner.folder, f"static_{name}"), 2)
         found = measure.pulses(time, charge, measure.PIXEL_SIEMENS)
         q, amplitude, _, baseline = model_fit.pulse_train(time, out, found)[0]
         leakage[name] = (baseline, 1e3 * amplitude / q)

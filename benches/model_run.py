@@ -77,7 +77,11 @@ def fit_corner(corner):
     tuning run and the block runs."""
     tuning = corner.run(tuned_run.TUNING_DECK, "tuning")
     code = tuned_run.tuned_code(tuning)
-    rc_factor = printed(tuning, "crossing_us") / model_fit.REPLICA_CROSSING_US
+    # The model's replica raises tuned at RC_FACTOR x 6.16 us, so the factor
+    # is taken from the trip seen at tuned. The comparator's delay on top of
+    # the crossing decides the code where the count sits on a boundary
+    # (ff_hot, code 6 against 7).
+    rc_factor = printed(tuning, "trip_us") / model_fit.REPLICA_CROSSING_US
 
     front = corner.run(FRONT_DECK, "front", {"code": code})
     low = replay(corner, code, "low")

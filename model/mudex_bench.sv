@@ -59,7 +59,7 @@ module mudex_bench #(
 
     initial begin
         clk = 1'b0;
-        #50;
+        #50 clk = 1'b1;
         forever #50 clk = ~clk;
     end
 

@@ -49,7 +49,7 @@ foreach leak 10p 100p 500p 2n
   alterparam ileak=$leak
   reset
   tran 10n 17u
-  wrdata static_$leak.txt v(out) v(charge)
+  wrdata static_$leak v(out) v(charge)
 end
 .endc
 

@@ -94,7 +94,7 @@ signoff/mudex.toml` at commit d0dc83e printed it.
 | stability_integrator | at least 60 deg | 105.3 deg | ss_hot | met |
 | stability_shaper | at least 60 deg | 80.7 deg | ss_cold | met |
 | startup: enable, 1 us and 100 us supply ramps, to 1% of final | at most 10 us | 1.68 us | ss_hot | met |
-| model, logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | | | not built yet |
+| logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | | | not built yet |
 
 The project adds rows of its own, all met in the same run.
 
@@ -153,6 +153,7 @@ Other targets are the following.
 | `make extract` | Extracts the core and merges its fingers into the schematic's devices (build/extracted/core_merged.spice), which the channel simulates |
 | `make picture` | Writes doc/core_layout.png from the layout (needs the KLayout module of $PYTHON_EXE) |
 | `make crossings` | Runs the shortest benches at the crossings of the ranges (doc/crossings.rst), outside CI |
+| `make model-records` | Sweeps the real-number model over charge, leakage and wake with transistor points (doc/model_records_tt.txt), outside CI |
 | `make op` | Operating point of every block at every corner, recorded in doc/op_points.txt |
 | `make unit` | The tests of the project's scripts alone |
 
@@ -165,6 +166,7 @@ The following documents describe the design.
 | doc/tuning.rst | Time-constant tuning: replica, comparator, count and code |
 | doc/noise.rst | Noise paths and the share of each source |
 | doc/crossings.rst | Figures at the crossings of the ranges |
+| doc/model.rst | Real-number model: equations, parameters, fit and agreement |
 | doc/design_review.rst | Cases from the reviews, with their fixes and runs |
 | doc/failures.rst | Design failures met, each with its cause and fix |
 | doc/operating_points.rst | Operating points of every block |
