@@ -15,6 +15,7 @@ takes 4 fC from the pixel's current source at 10 pA, and the model's peak
 for the same stimulus is compared with it.
 """
 
+import math
 import os
 import shutil
 import sys
@@ -41,9 +42,12 @@ def printed(log_text, name):
     if len(found) != 1:
         raise tuned_run.RunError(f"{len(found)} values of {name} printed, expected 1")
     try:
-        return float(found[0])
+        value = float(found[0])
     except ValueError:
         raise tuned_run.RunError(f"unreadable value of {name}: {found[0].strip()}") from None
+    if not math.isfinite(value):
+        raise tuned_run.RunError(f"{name} is {value}")
+    return value
 
 
 def replay(corner, code, level):

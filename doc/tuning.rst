@@ -67,8 +67,8 @@ release at 120 cycles.
 
 The tuning bench (benches/tuning.sp) runs the bias and tuning blocks with the
 RTL sequencer in d_cosim for 14 us and prints the code, the replica's
-crossing time, the time at which tuned rises (trip_us, which the comparator
-delays by some 80 ns) and the residual error of the tuned RC,
+crossing time, the time at which tuned rises (trip_us, 73 to 100 ns after
+the crossing at the five corners) and the residual error of the tuned RC,
 |crossing / 6.16 us x (0.76 + 0.08 code) - 1|. Its row holds the residual to
 5%, half of the widest step plus one count, over 5 mismatch samples. The
 following table is from the CI run of ``signoff run signoff/mudex.toml`` at

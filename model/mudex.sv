@@ -6,7 +6,7 @@
 
 module mudex #(
     parameter real RC_FACTOR      = 1.0,     // replica RC over its typical value
-    // Fitted at tt by the model bench (MUDEX real-number model, section 4)
+    // Fitted at tt by the model bench (MUDEX real-number model, section 3)
     parameter real GAIN_MV_FC     = 19.03,   // peak per fC at 10 pA, small signal
     parameter real NONLINEARITY   = -0.0086, // quadratic term of the peak, per volt
     parameter real TAU_US         = 1.113,   // shaping time constant at RC factor 1, code 3
