@@ -31,15 +31,16 @@ module mudex #(
     // Design constants
     // ------------------------------------------------------------------------
 
-    localparam real FEEDBACK_F         = 300e-15;
-    localparam real LEAK_LOW_A         = 10e-12;
-    localparam real LEAK_HIGH_A        = 2e-9;
+    localparam real FEEDBACK_F          = 300e-15;
+    localparam real LEAK_LOW_A          = 10e-12;
+    localparam real LEAK_HIGH_A         = 2e-9;
     localparam real REPLICA_CROSSING_NS = 6160.0;
-    localparam real E2                 = 7.38905609893065;
+    localparam real E2                  = 7.38905609893065;
+
     // The baseline's share beyond the shape's own DC gain follows the dark
     // current through two poles far below the shaping, so that a charge
     // barely moves it within its pulse.
-    localparam real DARK_TAU_NS        = 30e3;
+    localparam real DARK_TAU_NS         = 30e3;
 
     logic       hold;
     logic       bias_en;
