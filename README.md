@@ -96,13 +96,6 @@ signoff/mudex.toml` at commit d0dc83e printed it.
 | startup: enable, 1 us and 100 us supply ramps, to 1% of final | at most 10 us | 1.68 us | ss_hot | met |
 | logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | | | not built yet |
 
-The real-number model's row, model (agreement with the whole channel on the
-peak of 4 fC, at most 3%), was run at each corner by `signoff sim
-signoff/mudex.toml model --corner C` at commit 5ebb97f, outside a CI run. It
-is met with 0.76% at ss_cold as the worst, and the model's own gain at tt is
-18.92 mV/fC against the project's row model_gain of 16 to 24 mV/fC
-(doc/model.rst).
-
 The project adds rows of its own, all met in the same run.
 
 | Row | Limit | Worst | Where |
@@ -126,6 +119,14 @@ and its extraction holds 5.17 pF of wiring capacitance.
 Both planted faults are caught in that run: the tuning comparator on the
 wrong divider tap fails tuning_residual (43%), and a pole-zero copy's drain
 on the charge input fails the core's LVS.
+
+The real-number model's row, model (agreement with the whole channel on the
+peak of 4 fC, at most 3%), was run at each corner by `signoff sim
+signoff/mudex.toml model --corner C` at commit 5ebb97f, outside a CI run. It
+is met with 0.76% at ss_cold as the worst, and the model's own gain at tt is
+18.92 mV/fC against the project's row model_gain of 16 to 24 mV/fC
+(doc/model.rst). Its planted fault, the Sallen-Key gain divider's
+bottom leg at two thirds, raises the model's gain to 32.35 mV/fC at tt.
 
 The whole of CI (`bash .ci/run` on a clean clone with 8 cores) took 15.2
 minutes of wall time and 109 minutes of user CPU time at commit d0dc83e, and
