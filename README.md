@@ -9,6 +9,8 @@ PMOS that the detector leakage biases, and 20 matched copies of it across
 continuous reset). A small sequencer wakes the channel from sleep in a
 defined order.
 
+The channel's datasheet is doc/datasheet.rst.
+
 ## 1. Block diagram
 
 The signal runs through four analog blocks, with the bias block, the
@@ -156,6 +158,8 @@ Other targets are the following.
 | `make model-records` | Sweeps the real-number model over charge, leakage and wake with transistor points (doc/model_records_tt.txt), outside CI |
 | `make op` | Operating point of every block at every corner, recorded in doc/op_points.txt |
 | `make flow` | Runs the sequencer through the kit's stock OpenROAD flow (doc/flow.rst), as the bench flow of signoff/mudex.toml does in CI |
+| `make gating` | Runs the kit-cell sequencer through its whole wake to measure its current once ready has stopped its clock (records/records.toml), outside CI |
+| `make plots RUN="..."` | Draws the datasheet's plots (doc/*.png) from the last run of signoff/mudex.toml and the model's records (needs matplotlib) |
 | `make unit` | The tests of the project's scripts alone |
 
 ## 5. Documents
@@ -164,6 +168,8 @@ The following documents describe the design.
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.rst | The datasheet: description, pins, conditions, characteristics over the corners, wake-up and sleep, tuning, noise, layout, model and logic |
+| doc/logic.rst | The sequencer: sequence, timing and its self-checking bench |
 | doc/tuning.rst | Time-constant tuning: replica, comparator, count and code |
 | doc/flow.rst | The sequencer through the stock OpenROAD flow: corners, derate, floorplan, figures |
 | doc/noise.rst | Noise paths and the share of each source |
