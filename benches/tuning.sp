@@ -29,7 +29,10 @@ meas tran released when v(xtuner.tune_i)=0.9 rise=1
 let margin = v(xtuner.xtuning.ramp) - v(xtuner.xtuning.thr)
 meas tran crossed  when margin=0 rise=1 td=$&released
 * tuned pulses for some 20 ns as the comparator leaves its reset, far from
-* the next clock edge, so the trip is sought after the crossing.
+* the next clock edge, so the trip is sought after the crossing. A replica
+* that has not crossed when hold ends never trips, so tripped starts at zero
+* and keeps it when the measure fails.
+let tripped = 0
 meas tran tripped  when v(xtuner.tuned)=0.9 rise=1 td=$&crossed
 meas tran decided  when v(xtuner.tune_i)=0.9 fall=1
 meas tran bit0 find v(code0) at=14u
@@ -38,13 +41,15 @@ meas tran bit2 find v(code2) at=14u
 
 let code = (bit0 gt 0.9) + 2 * (bit1 gt 0.9) + 4 * (bit2 gt 0.9)
 let crossing_us = (crossed - released) / 1u
-let trip_us = (tripped - released) / 1u
 let decision_us = (decided - released) / 1u
 let factor = (crossed - released) / crossing_nominal
 let residual_pct = 100 * abs(factor * (0.76 + 0.08 * code) - 1)
 echo "code = $&code"
 echo "crossing_us = $&crossing_us"
-echo "trip_us = $&trip_us"
+if tripped > 0
+  let trip_us = (tripped - released) / 1u
+  echo "trip_us = $&trip_us"
+end
 echo "decision_us = $&decision_us"
 echo "residual_pct = $&residual_pct"
 .endc

@@ -378,3 +378,13 @@ touch. Each case below has its run.
      - the charge amplifier's margin rises, and ENC falls because Mf no
        longer works in deep triode at 10 pA
      - loop and noise at every corner and at the crossings
+   * - M5
+     - tuned rises for about 18 ns as the comparator leaves its held state
+       when tune rises (the model bench's tuning run at ff_hot)
+     - minor
+     - tune rises on a clock edge and the synchroniser samples tuned on the
+       next one, 100 ns later, so the pulse never reaches the count. It is
+       not repaired, and a sequencer that samples tuned sooner after tune
+       would need the comparator's output held until its stage settles
+     - tuning at every corner with 5 samples; the model's trip time is
+       searched after the replica's crossing

@@ -345,3 +345,37 @@ asynchronous reset saw no edge, the flops stayed unknown, and the state fell
 into the default branch with ready high. Real flops reset on the level, so
 this is a race of the simulation alone. Both logic benches start their
 inputs unknown.
+
+9. Model
+========
+
+9.1 Baseline that followed each charge
+--------------------------------------
+The model's gain change from 10 pA to 2 nA read 2.4% against about 0.4% on the
+transistors, because its baseline correction followed the reset device's
+current, which jumps with every charge. It now follows the input current
+through two poles of 30 us.
+
+9.2 Code one step off at a boundary
+-----------------------------------
+The model picked code 7 at ff_hot where the channel picks 6. The comparator
+adds 73 to 100 ns after the replica's crossing, and ff_hot sits on a code
+boundary. The model's RC factor is now taken from the time tuned rises.
+
+9.3 Trip time read from the comparator's release
+------------------------------------------------
+The tuning deck's trip time first read about 1 ns, because tuned pulses high
+for about 18 ns as the comparator leaves its held state. The trip is sought
+after the replica's crossing, and the tuning bench lets that measure fail
+where the replica never trips, which gives code 0 by design.
+
+9.4 Record points lost by the pulse detector
+--------------------------------------------
+The 0.2 fC point of the linearity record was lost and the 2 fC point
+clipped, because pulse detection starts at 2% of the largest charge (50 fC).
+The records use the stimulus's own charges.
+
+9.5 File names read as variables
+--------------------------------
+The records deck failed in ngspice, which reads ``$leak.txt`` as a variable
+named ``leak.txt``. The data files have no extension.

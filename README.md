@@ -77,7 +77,7 @@ its reason, and so does every part not built yet.
 
 Each figure below is the worst over the five corners (and over the mismatch
 samples where a row has them), as the CI run of `signoff run
-signoff/mudex.toml` at commit b70cc65 printed it.
+signoff/mudex.toml` at commit 4f2f421 printed it. `signoff run signoff/mudex.toml` ends SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -91,12 +91,17 @@ signoff/mudex.toml` at commit b70cc65 printed it.
 | leak_baseline: 10 pA to 2 nA | at most 200 mV | 168.1 mV | ff_cold | met |
 | wake: enable to settled, 2 nA | at most 50 us | 40.3 us | every corner, set by ready | met |
 | power: active | at most 1.7 mW | 1.30 mW | tt | met |
-| sleep: supply current asleep at 70 C | at most 2 uA | 0.79 uA | ff_hot | met |
+| sleep: supply current asleep at 70 C | at most 2 uA | 0.78 uA | ff_hot | met |
 | stability_csa: 5 pF, hold open at 10 pA and 2 nA, hold closed | at least 60 deg | 114.3 deg | ss_hot | met |
 | stability_integrator | at least 60 deg | 105.6 deg | ss_hot | met |
 | stability_shaper | at least 60 deg | 80.7 deg | ss_cold | met |
 | startup: enable, 1 us and 100 us supply ramps, to 1% of final | at most 10 us | 1.69 us | ss_hot | met |
-| model, logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | | | not built yet |
+| model: model against transistors, peak at 4 fC from the pixel source | at most 3% | 0.76% | ss_cold | met (model) |
+| logic_bench: failed checks of the sequencer's bench around the model | 0 | 0 | tt | met |
+| logic_reset: unknown outputs after reset, Icarus | 0 | 0 | tt | met |
+| setup_slack: stock OpenROAD flow, slow and fast, 5% derate | at least 0 ns | 5.99 ns | flow | met |
+| hold_slack: the same | at least 0 ns | 0.166 ns | flow | met |
+| route_violations: routing and antenna | 0 | 0 | flow | met |
 
 The project adds rows of its own, all met in the same run.
 
@@ -110,6 +115,13 @@ The project adds rows of its own, all met in the same run.
 | wake_drift_gain: after ready, 5 samples at every corner | at most 2% | 0.82% | ff_cold |
 | wake_ready: ready before the channel has settled | at most 0 us | 0 us | every corner |
 | tuning_residual: replica RC at the tuned code, 5 samples at every corner | at most 5% | 3.33% | ss_hot |
+| model_gain: the model's own gain at tt, for the planted model fault | 16 to 24 mV/fC | 18.92 mV/fC | tt |
+
+signoff/pending holds one item, which no locked row judges: at the crossing
+of slow transistors, 1.71 V, -20 C and fast passives the tuning residual is
+6.5% against the project's own 5%, with the peaking time inside its window.
+Three code grids were run, and a 3-bit code cannot cover that range within
+5% without costing the baseline its 10% margin (doc/tuning.rst, section 5).
 
 The drawn core passes its own configuration in the same CI run: `signoff run
 signoff/core.toml` ends SIGNOFF PASS, with zero DRC errors in the kit's
@@ -118,13 +130,14 @@ charge amplifier on the extracted core alone with 5 pF at its input of
 114.4 deg (ss_hot) against at least 60 deg. The core measures 596 by 244 um,
 and its extraction holds 5.46 pF of wiring capacitance.
 
-Both planted faults are caught in that run: the tuning comparator on the
-wrong divider tap fails tuning_residual (43%), and a pole-zero copy's drain
+The four planted faults are caught in that run: the tuning comparator on the
+wrong divider tap fails tuning_residual, the Sallen-Key divider's bottom leg
+at two thirds raises the model's gain to 32.35 mV/fC (model_gain), ready one
+cycle early fails 190 checks of the logic bench, and a pole-zero copy's drain
 on the charge input fails the core's LVS.
 
-The whole of CI (`bash .ci/run` on a clean clone with 8 cores) took 26.6
-minutes of wall time and 139 minutes of user CPU time at commit b70cc65,
-while other simulations shared the machine. The crossings of the ranges,
+The whole of CI (`bash .ci/run` on a clean clone with 8 cores) took 18.6
+minutes of wall time and 128 minutes of user CPU time at commit 4f2f421. The crossings of the ranges,
 outside CI, are in doc/crossings.rst.
 
 ## 4. Use
