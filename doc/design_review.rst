@@ -250,9 +250,11 @@ with the sign-off rules beside it.
    * - W2
      - the test input does not deliver 4 fC at the passive corners
      - serious
-     - belongs to the model, which is not built
-     - model
-     - not run; listed in signoff/pending
+     - the model bench drives the model and one whole-channel run with the
+       same 4 fC from the pixel's current source, not through Ct
+       (doc/model.rst)
+     - model at every corner
+     - run, met (0.76% at ss_cold, at most 3%)
    * - W3
      - a circuit fault in a drawn block never reaches the simulated netlist
      - serious
@@ -340,8 +342,9 @@ unless it were bypassed and then held by a buffer of its own.
 ===============================
 
 The changes of sections 5 and 6 alter the reset array and the vgf offset that
-the plan fixed, so the plan was worked through once more for the cases they
-touch. Each case below has its run.
+the plan fixed, and the sequencer now stops its clock once ready rises, so
+the plan was worked through once more for the cases they touch. Each case
+below has its run.
 
 .. list-table::
    :header-rows: 1
@@ -388,3 +391,14 @@ touch. Each case below has its run.
        would need the comparator's output held until its stage settles
      - tuning at every corner with 5 samples; the model's trip time is
        searched after the replica's crossing
+   * - M6
+     - the sequencer's clock is stopped once ready rises, so a fault in the
+       gate's enable could freeze the sequencer awake or let edges reach the
+       flops while the channel measures
+     - minor
+     - the gate's enable is en and not ready, registered by the gate's own
+       latch. The bench around the model counts gated clock edges after ready
+       and checks sleep and reset from every state, and the flow times the
+       enable at both corners
+     - logic bench and flow; the kit-cell sequencer past ready draws 0.096 uA
+       against 3.2 uA with its clock running (make gating)
