@@ -137,7 +137,10 @@ cycle early fails 190 checks of the logic bench, and a pole-zero copy's drain
 on the charge input fails the core's LVS.
 
 The whole of CI (`bash .ci/run` on a clean clone with 8 cores) took 18.6
-minutes of wall time and 128 minutes of user CPU time at commit 4f2f421. The crossings of the ranges,
+minutes of wall time and 128 minutes of user CPU time at commit 4f2f421, and
+21.9 and 153 minutes at commit b2c748a, which gave the same figures and
+catches the tuning fault by its residual (43%) rather than by a run that
+gives no value. The crossings of the ranges,
 outside CI, are in doc/crossings.rst.
 
 ## 4. Use
