@@ -26,11 +26,11 @@ missing.
        corners, against a peaking window of 1.67 to 1
      - serious
      - Ri and both Sallen-Key resistors are built in taps of 8% selected by
-       code[2:0]. The replica RC and the code search are not built, so the
-       code sits at 3
+       code[2:0], which the sequencer sets at every wake by timing an RC
+       replica against the clock (doc/tuning.rst)
      - hit at every corner with the tuned code, and untuned at ss_hot and
        ff_cold
-     - untuned figures from ``signoff run``; tuned runs wait for the tuning
+     - run; tuned peaking 1.98 to 2.12 us in the CI run at commit b2c748a
    * - R2
      - pfet_01v8 Vsg is 1.02 V at the input density, so Vin is 0.60 to 0.99 V
      - serious

@@ -231,11 +231,8 @@ a simulation fails or a figure is missing.
 4. Results
 ==========
 
-The logic bench compiles the channel model, which is not built yet, so the
-rows have not been judged on it. The following figures come from
-``signoff sim signoff/mudex.toml logic`` on a scratch copy of commit bf81be6
-in which model/mudex.sv is a stand-in that holds only the sequencer and the
-replica timing of the model's interface.
+The CI run of ``signoff run signoff/mudex.toml`` at commit b2c748a judges
+both rows with the model of doc/model.rst.
 
 .. list-table::
    :header-rows: 1
@@ -247,13 +244,15 @@ replica timing of the model's interface.
    * - logic_bench
      - failures
      - 0
-     - 0 (8510 checks)
+     - 0
    * - logic_reset
      - unknowns
      - 0
-     - 0 (1974 samples of 7 outputs)
+     - 0
 
 The planted fault of the sign-off configuration decodes ready one count
-early in settle. In the same copy, ``signoff run signoff/mudex.toml --only
-faults`` (with the tuning fault left out) found it through logic_bench, with
-190 failed checks.
+early in settle. The same run finds it through logic_bench, with 190 failed
+checks. Before the model was built, the bench was run against a stand-in
+holding only the sequencer and the replica timing of the model's interface,
+which gave the same two figures with 8510 checks and 1974 samples of 7
+outputs.
