@@ -99,10 +99,11 @@ missing.
    * - R12
      - the baseline shift reaches 184 to 191 mV untuned at ss_hot
      - minor
-     - tau_i is tapped with R1. The dark-current compensation stays the
-       repair
+     - tau_i is tuned with R1, and the reset units were widened for the
+       spread over mismatch (section 6). The dark-current compensation was
+       not needed
      - leak at every corner, with mismatch
-     - run untuned
+     - run; at most 177.2 mV with mismatch (ff_cold, CI at commit b2c748a)
    * - R13
      - CSA headroom at ff_hot
      - withdrawn
