@@ -15,7 +15,6 @@ takes 4 fC from the pixel's current source at 10 pA, and the model's peak
 for the same stimulus is compared with it.
 """
 
-import math
 import os
 import shutil
 import sys
@@ -35,19 +34,9 @@ CHANNEL_DECK = "benches/model/channel.sp"
 FRONT_STOP = {"low": "89u", "high": "17u"}
 
 
-def printed(log_text, name):
-    """The one value that a deck printed as `name = number`."""
-    found = [line.split("=", 1)[1] for line in log_text.splitlines()
-             if "=" in line and line.split("=", 1)[0].strip() == name]
-    if len(found) != 1:
-        raise tuned_run.RunError(f"{len(found)} values of {name} printed, expected 1")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise tuned_run.RunError(f"unreadable value of {name}: {found[0].strip()}") from None
-    if not math.isfinite(value):
-        raise tuned_run.RunError(f"{name} is {value}")
-    return value
+def log_value(folder, run, name):
+    """The one value that a run of this corner printed as `name = number`."""
+    return measure.printed_value(os.path.join(folder, f"{run}.log"), name)
 
 
 def replay(corner, code, level):
@@ -79,23 +68,25 @@ def channel_peak(folder):
 def fit_corner(corner):
     """The tuned code and the model's parameters at one corner, from the
     tuning run and the block runs."""
-    tuning = corner.run(tuned_run.TUNING_DECK, "tuning")
-    code = tuned_run.tuned_code(tuning)
+    folder = corner.folder
+    code = tuned_run.tuned_code(corner.run(tuned_run.TUNING_DECK, "tuning"))
     # The model's replica raises tuned at RC_FACTOR x 6.16 us, so the factor
     # is taken from the trip seen at tuned. The comparator's delay on top of
     # the crossing decides the code where the count sits on a boundary
     # (ff_hot, code 6 against 7).
-    rc_factor = printed(tuning, "trip_us") / model_fit.REPLICA_CROSSING_US
+    rc_factor = log_value(folder, "tuning", "trip_us") / model_fit.REPLICA_CROSSING_US
 
-    front = corner.run(FRONT_DECK, "front", {"code": code})
+    corner.run(FRONT_DECK, "front", {"code": code})
     low = replay(corner, code, "low")
     high = replay(corner, code, "high")
-    bias = corner.run(BIAS_DECK, "bias")
-    swing = corner.run(SWING_DECK, "swing", {"code": code})
+    corner.run(BIAS_DECK, "bias")
+    corner.run(SWING_DECK, "swing", {"code": code})
     parameters = model_fit.fit(code, rc_factor, low, high,
-                               printed(front, "reset_low_mv"), printed(front, "reset_high_mv"),
-                               printed(bias, "bias_start_us"), printed(swing, "floor_v"))
-    model_fit.write_parameters(parameters, os.path.join(corner.folder, "parameters.txt"))
+                               log_value(folder, "front", "reset_low_mv"),
+                               log_value(folder, "front", "reset_high_mv"),
+                               log_value(folder, "bias", "bias_start_us"),
+                               log_value(folder, "swing", "floor_v"))
+    model_fit.write_parameters(parameters, os.path.join(folder, "parameters.txt"))
     return code, parameters
 
 
@@ -107,8 +98,8 @@ def main(arguments):
         corner = tuned_run.Corner()
         code, parameters = fit_corner(corner)
 
-        channel = corner.run(CHANNEL_DECK, "channel")
-        channel_code = printed(channel, "code")
+        corner.run(CHANNEL_DECK, "channel")
+        channel_code = log_value(corner.folder, "channel", "code")
         transistor, delivered = channel_peak(corner.folder)
 
         vvp = model_fit.compile_model(corner.root, corner.folder,

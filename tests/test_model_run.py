@@ -9,19 +9,23 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
+import measure  # noqa: E402
 import model_records  # noqa: E402
 import model_run  # noqa: E402
-import tuned_run  # noqa: E402
 
 
-def test_printed_value_is_read():
-    assert model_run.printed("code = 3\ntrip_us = 6.24775\n", "trip_us") == pytest.approx(6.24775)
+def test_printed_value_is_read(tmp_path):
+    (tmp_path / "tuning.log").write_text("code = 3\ntrip_us = 6.24775\n")
+    assert model_run.log_value(tmp_path, "tuning", "trip_us") == pytest.approx(6.24775)
 
 
-def test_printed_value_missing_twice_or_garbled_fails():
+def test_printed_value_missing_twice_or_garbled_fails(tmp_path):
     for text in ("code = 3\n", "trip_us = 6.2\ntrip_us = 6.3\n", "trip_us = nan-ish\n", "trip_us = nan\n"):
-        with pytest.raises(tuned_run.RunError):
-            model_run.printed(text, "trip_us")
+        (tmp_path / "tuning.log").write_text(text)
+        with pytest.raises(measure.MeasureError):
+            model_run.log_value(tmp_path, "tuning", "trip_us")
+    with pytest.raises(measure.MeasureError):
+        model_run.log_value(tmp_path, "absent", "trip_us")
 
 
 def test_static_wait_covers_the_reset_climb():
