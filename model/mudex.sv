@@ -138,6 +138,7 @@ module mudex #(
     real i_reset;      // current that Mf carries
     real dark_a;       // input current through the two dark-current poles
     real dark;
+    real dark_pole;    // step response of each dark-current pole over STEP_NS
     real gain;
     real linear;
     real fall;
@@ -150,6 +151,7 @@ module mudex #(
         i_reset    = 0.0;
         dark_a     = 0.0;
         dark       = 0.0;
+        dark_pole  = 1.0 - $exp(-STEP_NS / DARK_TAU_NS);
         out        = 0.0;
     end
 
@@ -181,8 +183,8 @@ module mudex #(
         integrator = integrator + pole * (feed - integrator);
         shaper_a   = shaper_a + pole * (integrator - shaper_a);
         shaper_b   = shaper_b + pole * (shaper_a - shaper_b);
-        dark_a     = dark_a + (1.0 - $exp(-STEP_NS / DARK_TAU_NS)) * (feed - dark_a);
-        dark       = dark + (1.0 - $exp(-STEP_NS / DARK_TAU_NS)) * (dark_a - dark);
+        dark_a     = dark_a + dark_pole * (feed - dark_a);
+        dark       = dark + dark_pole * (dark_a - dark);
 
         // gain against Mf's drop, nonlinearity, baseline against leakage
         gain   = 1.0 + GAIN_LEAK_PCT / 100.0 * (drop - RESET_LOW_MV * 1e-3)
