@@ -140,7 +140,9 @@ The whole of CI (`bash .ci/run` on a clean clone with 8 cores) took 18.6
 minutes of wall time and 128 minutes of user CPU time at commit 4f2f421, and
 21.9 and 153 minutes at commit b2c748a, which gave the same figures and
 catches the tuning fault by its residual (43%) rather than by a run that
-gives no value. The crossings of the ranges,
+gives no value. The last run, at commit 732885f, took 23.1 and 159 minutes
+with the same figures. The user CPU time of the same work rose from 128 to
+159 minutes between these runs, within 21 minutes of the 180 that CI allows. The crossings of the ranges,
 outside CI, are in doc/crossings.rst.
 
 ## 4. Use
