@@ -403,3 +403,86 @@ below has its run.
        enable at both corners
      - logic bench and flow; the kit-cell sequencer past ready draws 0.096 uA
        against 3.2 uA with its clock running (make gating)
+
+8. Review of the signed-off channel
+===================================
+
+The channel was reviewed again once both configurations ended SIGNOFF PASS.
+The netlists, the core's layout script and a CI run on a clean clone were
+read, and extra cases were run on the extracted core: supply to output,
+Magic's antenna check on the core's GDS, supply ramps with en high, the model
+at charges it was not fitted on, wakes interrupted by en and rst_n, and a
+50 fC overload. Each finding is listed below with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - X1
+     - The input device's source and well sit on vdd and the loop holds its
+       Vsg, so in follows vdd, and the pixel's 5 pF, which returns to vss,
+       turns every move of vdd into charge. At tt on the extracted core,
+       vdd to out peaks at 152 V/V near 100 kHz, about 34,600 e per mV
+     - blocker
+     - open. The input stage moves to a rail that is quiet against vss, and
+       the other paths are found by their shares. The rejection bench and its
+       dip case are not built yet, and signoff/pending lists them
+       (supply_rejection)
+     - not run
+   * - X2
+     - With en and rst_n high while vdd ramps in 100 us, the sequence runs by
+       count from en, so hold opens and the replica is timed before the
+       supply is in range, and the channel wakes with a wrong code and its
+       reset device off
+     - serious
+     - open. A supply monitor will hold the sequencer in reset until vdd is
+       in range, and the vref filter's bypass will follow hold. Neither is
+       built yet, and signoff/pending lists them (power_up)
+     - not run
+   * - X3
+     - Magic's antenna check on the core's GDS reports 11 violations, ratios
+       up to about 12,000 against 400, on long metal-3 and metal-4 tracks to
+       the gates of Ri's tap switches, the integrator's sleep switches and a
+       filter bypass switch. signoff checks no antenna rules on a drawn
+       analog block
+     - serious
+     - open. Diodes or a jump to a higher metal beside each gate, and the
+       project's own antenna check in CI, with a pending row
+     - not run
+   * - X4
+     - The 10 pA pulse of the leak bench is read from a window that ends
+       after the leakage step, so the baseline's fall at the step can be
+       taken for the pulse (21 mV of margin at 2 nA, tt)
+     - minor
+     - open. Each pulse is to be found after its own charge and judged
+       against the baseline just before it
+     - not run
+   * - X5
+     - The model is three equal real poles with one fitted time constant.
+       Its peak comes 0.25 us (tt) and 0.29 us (ss_hot) early, its tail is
+       off by up to 5% of the peak 3 to 4 us after it, and asleep it reads
+       0 V where the channel reads 0.38 V
+     - moderate
+     - open. The model is to be written as the circuit's stages, each from
+       its block run
+     - not run
+   * - X6
+     - The gain is 16.68 mV/fC at ss_hot against 16, 4% inside the limit,
+       from the MIM's absolute value through N Cf / Ci
+     - minor
+     - none. No other gain error may be added. The test charge through Ct
+       follows the same MIM, so a calibration with the test input removes it
+     - hit at every corner, 16.68 mV/fC at ss_hot in the CI run at commit
+       732885f
+
+Three cases of the same review needed no change. With en low during hold or
+rst_n low during the settle, the whole wake restarts and ready rises 40.25 us
+after the last release, with charges after ready within 1.2 mV and 0.38% of
+their final values. A 50 fC charge recovers within 1 mV 12.4 us later and
+latches nothing. The tuning comparator's pulse of 25 to 35 ns as tune rises
+(M5) reaches no count.
