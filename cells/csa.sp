@@ -53,6 +53,11 @@ xbypass_cn  casc_n    hold    casc_bias vss   sky130_fd_pr__nfet_01v8      w=0.4
 xbypass_cp  casc_n    hold_n  casc_bias vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.5 nf=1   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum, low leakage
 xcap_c      vss       casc_n  vss     vss     sky130_fd_pr__nfet_01v8      w=20    l=20  nf=1   ad=5.8    as=5.8    pd=40.58  ps=40.58  $ 3.4 pF
 
+* The hold lines reach the bypass gates on long metal 3 tracks, so each track
+* carries an antenna diode, n+ to the p-well (anode first).
+xantenna_hold   vss hold    sky130_fd_pr__diode_pw2nd_05v5  area=0.2025 perim=1.8  $ minimum, ratio 1122 without it
+xantenna_hold_n vss hold_n  sky130_fd_pr__diode_pw2nd_05v5  area=0.2025 perim=1.8  $ minimum, ratio 1140 without it
+
 * sleep
 xsleep_n    ib_csa    bias_en_n vss   vss     sky130_fd_pr__nfet_01v8      w=0.42  l=1   nf=1   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ off leakage well below 5 uA
 xsleep_p    bias_p    bias_en vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=1   nf=1   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ off leakage well below 5 uA

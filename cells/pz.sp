@@ -51,6 +51,13 @@ XSi0  ri1  code0_n ri2  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 XSi1  ri2  code1_n ri3  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 kOhm, 0.2% of R_nom
 XSi2  ri3  code2_n out2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 kOhm, 0.2% of R_nom
 
+* The code and sleep lines reach these small gates on long metal 3 tracks, so
+* each track carries an antenna diode, n+ to the p-well (anode first), sized
+* for the kit's rule with a diode (ratio at most 2600 + 400 A, A in um2).
+XDcode0_n   vss code0_n   sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6   $ 1.5 um square, ratio 2646 without it
+XDcode1_n   vss code1_n   sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6   $ 1.5 um square, ratio 2689 without it
+XDcode2_n   vss code2_n   sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6   $ 1.5 um square, ratio 2732 without it
+
 *-------------------------------------------------------------------------------
 * Bias, 5 uA in
 *-------------------------------------------------------------------------------
@@ -62,6 +69,8 @@ XMb3  pbias  pbias  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 XMs1  ib_int bias_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum switch
 XMs2  pbias  bias_en   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum switch
 XMs3  stage1 bias_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ keeps the output stage off
+XDbias_en_n vss bias_en_n sky130_fd_pr__diode_pw2nd_05v5 area=16   perim=16  $ antenna diode, 4 um square, ratio 6231 without it
+XDbias_en   vss bias_en   sky130_fd_pr__diode_pw2nd_05v5 area=36   perim=24  $ antenna diode, 6 um square, ratio 12372 without it
 
 *-------------------------------------------------------------------------------
 * Amplifier, first stage

@@ -81,6 +81,21 @@ set passives {
              XRz           8       1
 }
 
+# Antenna diodes (W = L in um) and the sidewall ratio that Magic's antenna
+# check gives their tracks with the diode left unconnected. Magic passes any
+# diode, but the kit's rule with one allows 2600 + 400 A (A in um2), so each
+# is sized for 1.25 times its ratio, which the drawing checks.
+#            name              W/L     ratio
+set diodes {
+             xantenna_hold     0.45    1122
+             xantenna_hold_n   0.45    1140
+             XDbias_en_n       4       6231
+             XDbias_en         6       12372
+             XDcode0_n         1.5     2646
+             XDcode1_n         1.5     2689
+             XDcode2_n         1.5     2732
+}
+
 # -----------------------------------------------------------------------------
 # Drawing rules and pitches (um)
 # -----------------------------------------------------------------------------
@@ -547,6 +562,41 @@ proc single_mim {name top bottom x y} {
 }
 
 # -----------------------------------------------------------------------------
+# Antenna diodes
+# -----------------------------------------------------------------------------
+
+# The control lines reach their small gates on metal 3 tracks of up to
+# 490 um and on metal 4 spines. A diode on the track ties both down from the
+# metal 3 step on. A jump to metal 4 beside the gate would clear metal 3, but
+# the gate would still meet the spine, which alone breaks the rule for the
+# tap switches and XMs1, so every fix here is a diode. Each stands just left
+# of the gate that it guards, and its ring is tied to the body net.
+proc antenna_diode {instance net body x y} {
+    global diodes
+    set size ""
+    foreach {key value ratio} $diodes {
+        if {$key eq $instance} { set size $value; break }
+    }
+    if {$size eq ""} { error "no size for $instance" }
+    if {2600 + 400 * $size * $size < 1.25 * $ratio} { error "$instance: $size um is too small for ratio $ratio" }
+    box values [iu [expr {$x + 0.265}]] [iu [expr {$y + 0.265}]] [iu [expr {$x + 0.265}]] [iu [expr {$y + 0.265}]]
+    magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 $instance w $size l $size
+    foreach {bx1 by1 bx2 by2} [box values] {}
+    set bx1 [expr {$bx1 / 200.0}]; set by1 [expr {$by1 / 200.0}]
+    set bx2 [expr {$bx2 / 200.0}]; set by2 [expr {$by2 / 200.0}]
+    set cx [snapped [expr {($bx1 + $bx2) / 2.0}]]
+    set cy [snapped [expr {($by1 + $by2) / 2.0}]]
+
+    # cathode from the kit's metal 1, ring tied on its right side
+    via1_at $cx $cy
+    set body_x [expr {$bx2 - 0.18 - 0.085}]
+    mcon_at $body_x $cy
+    via1_at $body_x $cy
+    set terms [list [list $cx $cy $net metal2] [list $body_x $cy $body metal2]]
+    return [dict create x1 $bx1 y1 $by1 x2 $bx2 y2 $by2 terms $terms]
+}
+
+# -----------------------------------------------------------------------------
 # Rows
 # -----------------------------------------------------------------------------
 
@@ -635,7 +685,9 @@ set rows {
         {mos xreplica_c xreplica_c filter_c filter_c casc_bias casc_bias}
         {mos xfilter_c1 xfilter_c1 casc_mid filter_c casc_bias casc_bias}
         {mos xfilter_c2 xfilter_c2 casc_n filter_c casc_mid casc_bias}
+        {antenna_diode xantenna_hold hold vss}
         {mos xbypass_cn xbypass_cn casc_n hold casc_bias vss}
+        {antenna_diode xantenna_hold_n hold_n vss}
         {mos xbypass_cp xbypass_cp casc_n hold_n casc_bias vdd}
         {mos xcap_c xcap_c vss casc_n vss vss}
     }
@@ -670,11 +722,16 @@ set rows {
         {group XMi {XMi1 XMi2} {XMi1 mirror XMi2 stage1} {XMi1 sum_amp XMi2 vref} tail tail {XMi1 XMi2 XMi2 XMi1 XMi1 XMi2 XMi2 XMi1 XMi1 XMi2 XMi2 XMi1 XMi1 XMi2 XMi2 XMi1}}
         {group XMl {XMl1 XMl2} {XMl1 mirror XMl2 stage1} {XMl1 mirror XMl2 mirror} vss vss {XMl1 XMl2 XMl2 XMl1}}
         {mos XMo XMo out2 stage1 vss vss}
+        {antenna_diode XDbias_en_n bias_en_n vss}
         {mos XMs1 XMs1 ib_int bias_en_n vss vss}
+        {antenna_diode XDbias_en bias_en vss}
         {mos XMs2 XMs2 pbias bias_en vdd vdd}
         {mos XMs3 XMs3 stage1 bias_en_n vss vss}
+        {antenna_diode XDcode0_n code0_n vss}
         {mos XSi XSi0 ri1 code0_n ri2 vss}
+        {antenna_diode XDcode1_n code1_n vss}
         {mos XSi XSi1 ri2 code1_n ri3 vss}
+        {antenna_diode XDcode2_n code2_n vss}
         {mos XSi XSi2 ri3 code2_n out2 vss}
     }
 }
@@ -684,15 +741,16 @@ proc item_nets {item} {
     global capacitor_plan
     set kind [lindex $item 0]
     switch $kind {
-        mos          { return [lrange $item 3 6] }
-        group -
-        interleave   { return [concat [dict values [lindex $item 3]] [dict values [lindex $item 4]] [lrange $item 5 6]] }
-        stack        { return [lrange $item 3 6] }
-        resistor     { return [lrange $item 3 5] }
-        single_mim   { return [lrange $item 2 3] }
-        input_device { return {vdd fold in_amp} }
-        reset_array  { return {out1 sum in vgf} }
-        mim_array {
+        mos           { return [lrange $item 3 6] }
+        group         -
+        interleave    { return [concat [dict values [lindex $item 3]] [dict values [lindex $item 4]] [lrange $item 5 6]] }
+        stack         { return [lrange $item 3 6] }
+        resistor      { return [lrange $item 3 5] }
+        single_mim    { return [lrange $item 2 3] }
+        antenna_diode { return [lrange $item 2 3] }
+        input_device  { return {vdd fold in_amp} }
+        reset_array   { return {out1 sum in vgf} }
+        mim_array     {
             set nets {}
             foreach row $capacitor_plan {
                 foreach cell $row {
