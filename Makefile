@@ -20,6 +20,7 @@ CORNERS    := tt ss_hot ss_cold ff_hot ff_cold
 OP_BLOCKS  := csa pz shaper bias
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+DRAWN_GDS  := $(BUILD)/layout/core.gds
 
 # Files each operating-point deck needs, ahead of its own body
 OP_CELLS_csa    := cells/csa.sp cells/reset.sp
@@ -29,7 +30,7 @@ OP_CELLS_bias   := cells/bias.sp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup rtl synth layout extract picture op function unit test crossings gating flow plots model-records clean
+.PHONY: all setup rtl synth layout extract antenna picture op function unit test crossings gating flow plots model-records clean
 
 all: rtl synth layout extract
 
@@ -92,6 +93,12 @@ $(BUILD)/extracted/core.spice: $(BUILD)/layout/core.gds signoff/core.toml cells/
 $(BUILD)/extracted/core_merged.spice: $(BUILD)/extracted/core.spice scripts/merge_fingers.py
 	$(PYTHON) scripts/merge_fingers.py cells/core.sp core $< $@
 
+# Magic's antenna check on every drawn layout, which signoff does not make on
+# an analog block. It reads the GDS files as they are and draws none of them.
+antenna:
+	$(PYTHON) scripts/antenna.py --rcfile $(MAGICRC) --script layout/antenna.tcl \
+	    --work $(BUILD)/antenna $(DRAWN_GDS)
+
 # The picture needs the KLayout module, which $(PYTHON_EXE) provides.
 picture: doc/core_layout.png
 
@@ -128,7 +135,7 @@ function: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: all unit
+test: all antenna unit
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
