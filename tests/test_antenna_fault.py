@@ -19,10 +19,15 @@ def test_dropped_diode_fails_the_antenna_check(tmp_path):
     subprocess.run(["git", "apply", PATCH], cwd=tmp_path, check=True)
     assert "{antenna_diode XDbias_en bias_en vss}" not in (tmp_path / "layout" / "core.tcl").read_text()
 
-    result = subprocess.run(["make", "layout", "antenna"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=1800)
+    # a make of its own, whatever make runs the tests
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS", "MAKEOVERRIDES")}
+    result = subprocess.run(["make", "layout", "antenna"], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True, timeout=1800)
     assert result.returncode != 0
     assert (tmp_path / "build" / "antenna" / "core" / "antenna.log").is_file()
-    violations = [line for line in result.stdout.splitlines() if line.startswith("antenna: ")]
-    assert any(": XMs2 on metal3, ratio " in line for line in violations), result.stdout + result.stderr
-    assert result.stdout.splitlines()[-1].endswith("FAIL")
+    lines = result.stdout.splitlines()
+    assert any(line.startswith("antenna: ") and ": XMs2 on metal3, ratio " in line for line in lines), \
+        result.stdout + result.stderr
+    summaries = [line for line in lines if line.startswith("antenna summary: ")]
+    assert len(summaries) == 1 and summaries[0].endswith("FAIL")
