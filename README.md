@@ -171,6 +171,7 @@ Other targets are the following.
 |---|---|
 | `make layout` | Draws the core with Magic into build/layout/core.gds |
 | `make extract` | Extracts the core and merges its fingers into the schematic's devices (build/extracted/core_merged.spice), which the channel simulates |
+| `make antenna` | Runs Magic's antenna check on every drawn GDS (build/layout/core.gds) and fails on any violation or unreadable report, as `make test` does in CI |
 | `make picture` | Writes doc/core_layout.png from the layout (needs the KLayout module of $PYTHON_EXE) |
 | `make crossings` | Runs the shortest benches at the crossings of the ranges (doc/crossings.rst), outside CI |
 | `make model-records` | Sweeps the real-number model over charge, leakage and wake with transistor points (doc/model_records_tt.txt), outside CI |
