@@ -451,9 +451,14 @@ at charges it was not fitted on, wakes interrupted by en and rst_n, and a
        filter bypass switch. signoff checks no antenna rules on a drawn
        analog block
      - serious
-     - open. Diodes or a jump to a higher metal beside each gate, and the
-       project's own antenna check in CI, with a pending row
-     - not run
+     - a kit diode beside each of the seven gates, sized for the kit's rule
+       with a diode, since a jump to metal 4 leaves the metal-4 spines over
+       the limit. ``make antenna`` runs Magic's check on every drawn GDS in
+       CI and fails on any violation or unreadable report, and
+       signoff/pending keeps a 'tool:' row for it (core_antenna)
+     - make antenna, no violation in the CI run named in the README;
+       tests/test_antenna_fault.py drops the bias_en diode on a copy and
+       sees make antenna fail on XMs2
    * - X4
      - The 10 pA pulse of the leak bench is read from a window that ends
        after the leakage step, so the baseline's fall at the step can be

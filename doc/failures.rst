@@ -379,3 +379,22 @@ The records use the stimulus's own charges.
 --------------------------------
 The records deck failed in ngspice, which reads ``$leak.txt`` as a variable
 named ``leak.txt``. The data files have no extension.
+
+10. Review of the signed-off channel
+====================================
+
+10.1 Antenna violations on the core's control tracks
+----------------------------------------------------
+Magic's antenna check on the core found 11 violations, up to a ratio of
+11,955 against 400 (the integrator's sleep switch XMs2 on metal 3). The
+hold, bias_en, bias_en_n and code*_n lines reach small gates over metal-3
+tracks up to about 490 um long and over metal-4 spines, with nothing to
+discharge them, and signoff checks no antenna rules on a drawn analog block.
+A jump to metal 4 would have left the metal-4 spines at 678 to 744. Each of
+the seven tracks now has a kit diode (diode_pw2nd_05v5) beside its gate,
+sized for the kit's rule with a diode (2600 + 400 A) at 1.25 times the
+track's ratio, because Magic passes any diode however small. The sizes were
+taken from a run with the diodes drawn but unconnected, since placing them
+moved later gates and raised their ratios by up to 6%. ``make antenna`` now
+finds no violation, the core keeps its 596 by 244 um, and the function
+bench at tt reads 79.47 mV against 79.55 mV before.
