@@ -32,6 +32,11 @@ BASELINE_WINDOW = 0.5e-6
 PEAKING_SHARE = 0.05
 # A peak is sought within this time after its charge pulse starts.
 PULSE_WINDOW = 8e-6
+# A pulse read apart from later falls peaks at the first minimum, at least
+# PEAK_FLOOR deep, from which the output climbs back by RECOVERY_SHARE of its
+# depth.
+PEAK_FLOOR = 1e-3
+RECOVERY_SHARE = 0.25
 
 # Leak bench: the feedback capacitor, the high leakage, and the window over
 # which the slope of out1 - in is taken before the second charge.
@@ -228,6 +233,36 @@ def shaped_pulse(time, output, start, stop):
     return baseline, amplitude, time[lowest] - crossing
 
 
+def isolated_pulse(time, output, start, stop):
+    """Baseline and amplitude of the falling pulse after `start`, apart from
+    any later fall of the output.
+
+    The baseline is the mean over BASELINE_WINDOW before `start`. The peak is
+    the first minimum after `start` from which the output climbs back by
+    RECOVERY_SHARE of its depth before `stop`. A pulse that never climbs back,
+    or whose minimum lies more than PULSE_WINDOW after `start`, has run into a
+    later fall and gives no figure.
+    """
+    baseline = mean_over(time, output, start - BASELINE_WINDOW, start)
+    lowest = None
+    for index, when in enumerate(time):
+        if when < start:
+            continue
+        if when > stop:
+            break
+        if lowest is None or output[index] < output[lowest]:
+            lowest = index
+            continue
+        depth = baseline - output[lowest]
+        if depth >= PEAK_FLOOR and output[index] - output[lowest] >= RECOVERY_SHARE * depth:
+            if time[lowest] - start > PULSE_WINDOW:
+                raise MeasureError(f"the pulse after {start:.4g} s peaks {time[lowest] - start:.3g} s "
+                                   "later, so it cannot be told from a later fall")
+            return baseline, depth
+    raise MeasureError(f"the pulse after {start:.4g} s never climbs back by {RECOVERY_SHARE:.0%} "
+                       f"of its depth before {stop:.4g} s")
+
+
 def line_fit(charges, amplitudes):
     """Least-squares slope and intercept."""
     count = len(charges)
@@ -277,6 +312,24 @@ def hit(folder):
     return figures
 
 
+def leak_changes(time, output, found):
+    """Signed gain change in % and baseline shift in mV from the first charge
+    pulse, at the low leakage, to the second, at the high one.
+
+    Each pulse is read after its own charge against the baseline just before
+    it, so that the fall of the baseline at the leakage step is never taken
+    for the first pulse.
+    """
+    if len(found) != 2:
+        raise MeasureError(f"{len(found)} charge pulses, expected 2")
+    (first, _, charge_low), (second, _, charge_high) = found
+    base_low, amp_low = isolated_pulse(time, output, first, second)
+    base_high, amp_high = isolated_pulse(time, output, second, time[-1])
+    gain_low = amp_low / charge_low
+    gain_high = amp_high / charge_high
+    return 100 * (gain_high / gain_low - 1), 1e3 * (base_high - base_low)
+
+
 def leak(folder):
     """Gain change and baseline shift between the two leakage levels.
 
@@ -288,17 +341,12 @@ def leak(folder):
     """
     time, (output, stimulus, feedback) = read_wrdata(os.path.join(folder, "wave.txt"), 3)
     found = pulses(time, stimulus, PIXEL_SIEMENS)
-    if len(found) != 2:
-        raise MeasureError(f"{len(found)} charge pulses, expected 2")
-    (first, _, charge_low), (second, _, charge_high) = found
-    base_low, amp_low, _ = shaped_pulse(time, output, first, second)
-    base_high, amp_high, _ = shaped_pulse(time, output, second, time[-1])
-    gain_low = amp_low / charge_low
-    gain_high = amp_high / charge_high
+    gain_change, baseline_shift = leak_changes(time, output, found)
+    second = found[1][0]
     slope = (value_at(time, feedback, second) - value_at(time, feedback, second - SLOPE_WINDOW)) / SLOPE_WINDOW
     share = 100 * (1 - FEEDBACK_FARAD * slope / LEAK_HIGH_AMPERE)
-    return [("gain_change_pct", abs(100 * (gain_high / gain_low - 1))),
-            ("baseline_shift_mv", abs(1e3 * (base_high - base_low))),
+    return [("gain_change_pct", abs(gain_change)),
+            ("baseline_shift_mv", abs(baseline_shift)),
             ("reset_share_pct", share)]
 
 

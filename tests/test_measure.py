@@ -163,6 +163,116 @@ def test_leak_needs_exactly_two_pulses(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Leak record with a leakage step
+# -----------------------------------------------------------------------------
+
+# The leak deck's timeline: charges at 10 and 95 us, the leakage step at 15 us
+LEAK_CHARGES = (10e-6, 95e-6)
+LEAK_STEP = 15e-6
+LEAK_LENGTH = 101e-6
+LEAK_PEAKING = 2.5e-6
+STEP_TAU = 2e-6
+
+
+def semi_gaussian(t, start, amplitude):
+    """CR-RC2 pulse falling to -amplitude at LEAK_PEAKING after start."""
+    if t <= start:
+        return 0.0
+    x = (t - start) / LEAK_PEAKING
+    return -amplitude * (x * math.exp(1 - x)) ** 2
+
+
+def leak_record(amplitudes, step_volts, step_at=LEAK_STEP, length=LEAK_LENGTH):
+    """Lines of a leak wave.txt (time, out, charge and out1 - in, each with
+    its own time column): two 4 fC charges with their pulses, and a baseline
+    that falls by step_volts from step_at with a time constant of STEP_TAU."""
+    lines = []
+    for index in range(int(round(length / STEP)) + 1):
+        t = index * STEP
+        output = 1.3
+        if t > step_at:
+            output -= step_volts * (1 - math.exp(-(t - step_at) / STEP_TAU))
+        stimulus = 0.0
+        for start, amplitude in zip(LEAK_CHARGES, amplitudes):
+            output += semi_gaussian(t, start, amplitude)
+            first = round(start / STEP)
+            if first <= index < first + round(PULSE_WIDTH / STEP):
+                stimulus = stimulus_volts(4.0)
+        lines.append(" ".join(f"{t:.10e} {value:.10e}" for value in (output, stimulus, 0.14)))
+    return lines
+
+
+def write_lines(folder, lines):
+    with open(os.path.join(folder, "wave.txt"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def leak_changes_of(folder):
+    time, (output, stimulus, _) = measure.read_wrdata(os.path.join(folder, "wave.txt"), 3)
+    return measure.leak_changes(time, output, measure.pulses(time, stimulus, measure.PIXEL_SIEMENS))
+
+
+def test_leak_step_deeper_than_the_pulse_is_not_read_as_the_pulse(tmp_path):
+    # The 150 mV step starts 5 us after the 80 mV pulse, inside the 8 us in
+    # which a fixed window would take its fall for the pulse.
+    write_lines(tmp_path, leak_record((0.080, 0.084), 0.150))
+    result = figures(measure.leak(tmp_path))
+    assert result["gain_change_pct"][0] == pytest.approx(5.0, abs=0.02)
+    assert result["baseline_shift_mv"][0] == pytest.approx(150.0, abs=0.1)
+    assert result["reset_share_pct"][0] == pytest.approx(100.0)
+
+
+def test_leak_unequal_pulses_in_both_orders(tmp_path):
+    # The change is taken against the gain at 10 pA: +5% when the second pulse
+    # is the larger, -4.76% when the first is, and the figure is its size.
+    for amplitudes, signed in (((0.080, 0.084), 5.0), ((0.084, 0.080), 100 * (80 / 84 - 1))):
+        write_lines(tmp_path, leak_record(amplitudes, 0.150))
+        gain_change, baseline_shift = leak_changes_of(tmp_path)
+        assert gain_change == pytest.approx(signed, abs=0.02)
+        assert baseline_shift == pytest.approx(-150.0, abs=0.1)
+        assert figures(measure.leak(tmp_path))["gain_change_pct"][0] == pytest.approx(abs(signed), abs=0.02)
+
+
+def test_leak_pulse_merged_with_the_step_fails(tmp_path):
+    # A step 1 us after the charge runs into the pulse before its peak, and
+    # the output never climbs back from the joint fall.
+    write_lines(tmp_path, leak_record((0.080, 0.084), 0.150, step_at=11e-6))
+    with pytest.raises(measure.MeasureError, match="climbs back"):
+        measure.leak(tmp_path)
+
+
+def test_leak_pulse_with_a_late_minimum_fails(tmp_path):
+    # A slow 200 mV dip from 1 us after the charge joins the pulse, and the
+    # joint minimum comes some 15 us after the charge, too late for a pulse.
+    lines = leak_record((0.080, 0.084), 0.0)
+    time = [index * STEP for index in range(len(lines))]
+    for index, t in enumerate(time):
+        if 11e-6 < t < 40e-6:
+            fields = lines[index].split()
+            dip = 0.2 * math.sin(math.pi * (t - 11e-6) / 29e-6) ** 2
+            fields[1] = f"{float(fields[1]) - dip:.10e}"
+            lines[index] = " ".join(fields)
+    write_lines(tmp_path, lines)
+    with pytest.raises(measure.MeasureError, match="later fall"):
+        measure.leak(tmp_path)
+
+
+def test_leak_record_cut_before_the_second_pulse_returns_fails(tmp_path):
+    write_lines(tmp_path, leak_record((0.080, 0.084), 0.150, length=97e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.leak(tmp_path)
+
+
+def test_leak_garbled_record_fails(tmp_path):
+    lines = leak_record((0.080, 0.084), 0.150)
+    middle = len(lines) // 2
+    for garbled in (lines[middle].replace("e-05", "e-0S", 1), " ".join(lines[middle].split()[:5])):
+        write_lines(tmp_path, lines[:middle] + [garbled] + lines[middle + 1:])
+        with pytest.raises(measure.MeasureError):
+            measure.leak(tmp_path)
+
+
+# -----------------------------------------------------------------------------
 # Function and wake
 # -----------------------------------------------------------------------------
 
