@@ -6,9 +6,16 @@
 * The code comes as a parameter from the tuning run before this one and is
 * set on static levels, so the run starts from the operating point at 10 pA.
 .include benches/fixtures.sp
+.include benches/cosim/sequencer.sp
+.include benches/tuner.sp
 .include cells/channel.sp
 
-Vdd        vdd 0 {vdd}
+* The tuner is parked unpowered and in reset ahead of the channel, because
+* ngspice draws mismatch in instance order. Each sample then gives the tuner
+* the draws of the tuning run and the channel those of the hit bench.
+Vdd        vdd   0 {vdd}
+Vtuner     vdd_t 0 0
+Xtuner     0 0 0 parked0 parked1 parked2 parked_ready vdd_t 0 tuner
 Xpixel     in 0 pixel ileak=10p
 Xlevels    hold_i bias_en_i tune_i vdd 0 awake
 Xcode      code0_i code1_i code2_i vdd 0 code_levels code={code}
