@@ -245,10 +245,10 @@ def test_leak_pulse_with_a_late_minimum_fails(tmp_path):
     # A slow 200 mV dip from 1 us after the charge joins the pulse, and the
     # joint minimum comes some 15 us after the charge, too late for a pulse.
     lines = leak_record((0.080, 0.084), 0.0)
-    time = [index * STEP for index in range(len(lines))]
-    for index, t in enumerate(time):
+    for index, line in enumerate(lines):
+        t = index * STEP
         if 11e-6 < t < 40e-6:
-            fields = lines[index].split()
+            fields = line.split()
             dip = 0.2 * math.sin(math.pi * (t - 11e-6) / 29e-6) ** 2
             fields[1] = f"{float(fields[1]) - dip:.10e}"
             lines[index] = " ".join(fields)
