@@ -44,8 +44,8 @@ Gcharge in 0 charge 0 1u
 * -----------------------------------------------------------------------------
 
 * Two idle sources set a breakpoint every 20 ns for 5 us from each charge, so
-* that the pulses are computed as finely as at a 5 ns step while the climb
-* between them runs at up to 200 ns.
+* that each pulse is computed at a fine step while the climb between them
+* runs at up to 200 ns.
 Vpace_low  pace_low  0 pulse(0 0 10u 0 0 20n 20n 250)
 Vpace_high pace_high 0 pulse(0 0 95u 0 0 20n 20n 250)
 
