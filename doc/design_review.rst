@@ -464,9 +464,16 @@ at charges it was not fitted on, wakes interrupted by en and rst_n, and a
        after the leakage step, so the baseline's fall at the step can be
        taken for the pulse (21 mV of margin at 2 nA, tt)
      - minor
-     - open. Each pulse is to be found after its own charge and judged
-       against the baseline just before it
-     - not run
+     - each pulse is read after its own charge against the mean output of
+       the 0.5 us before it. Its peak is the first minimum at least 1 mV deep
+       from which the output climbs back by a quarter of its depth, and a
+       pulse that never climbs back before the next charge fails the run.
+       The deck now starts from the operating point at the tuned code and
+       spaces its events by what the figures show settled
+     - tests/test_measure.py: a record whose 150 mV step is deeper than its
+       80 mV pulse (the old reader gave 33.6%), unequal pulses in both
+       orders, and a garbled record; leak at every corner with 10 samples in
+       the CI run named in the README
    * - X5
      - The model is three equal real poles with one fitted time constant.
        Its peak comes 0.25 us (tt) and 0.29 us (ss_hot) early, its tail is
