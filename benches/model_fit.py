@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 # =============================================================================
-# model_fit.py  Model parameters from block runs, and model runs
+# model_fit.py  Stage figures of the model from block runs
 # =============================================================================
-"""Fits the real-number model's parameters to the block runs of one corner,
+"""Fits each stage of the real-number model to the block run that holds it,
 runs the model in Icarus and measures it as the benches measure transistors.
 
-Every missing, short or garbled input raises FitError.
+The stage responses below step exactly as model/mudex.sv steps them, so a
+figure fitted here is the figure that the model uses. Every missing, short
+or garbled input raises FitError.
 """
 
 import math
@@ -21,52 +23,166 @@ import measure  # noqa: E402
 REPLICA_CROSSING_US = 6.16
 LEAK_LOW = 10e-12
 LEAK_HIGH = 2e-9
-# The model's parameters, in the order of its header
-PARAMETERS = ["RC_FACTOR", "GAIN_MV_FC", "NONLINEARITY", "TAU_US", "GAIN_LEAK_PCT",
-              "BASELINE_V", "BASELINE_MV_NA", "RESET_LOW_MV", "RESET_HIGH_MV",
-              "BIAS_START_US", "FLOOR_V"]
+COPIES = 20
+STEP = 10e-9
+# The model's fitted parameters, in the order of its header
+PARAMETERS = ["RC_FACTOR", "TAU_CSA_NS", "RESET_LOW_MV", "RESET_HIGH_MV", "COPY_ERROR",
+              "TAU_AMP_NS", "CI_FF", "RI_MOHM", "INT_NONLINEAR", "SK_GAIN", "TAU_S_US",
+              "SK_DAMPING", "TAU_OUT_NS", "FOLLOWER_GAIN", "FOLLOWER_NONLIN", "TAU_FOLLOWER_NS",
+              "BASELINE_V", "FLOOR_V", "SLEEP_V", "HOLD_V", "RECOVERY_MV", "RECOVERY_US",
+              "BIAS_START_US"]
+# Set by the user rather than fitted: noise off unless ENC_E is given
+NOISE_PARAMETERS = ["ENC_E", "SEED"]
 
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 MODEL_SOURCES = ["rtl/seq.sv", "model/mudex.sv", "model/mudex_bench.sv"]
+
+# Fit windows around a charge, and the instants of the tail after the peak
+WINDOW_BEFORE = 1e-6
+WINDOW_AFTER = 11.9e-6
+TAIL_US = (1, 3, 6)
+# Samples within this time of the lowest one place the peak by a parabola
+PEAK_SPAN = 0.3e-6
+# Recovery fit: from this long after the release of hold to the baseline
+# window of the charge
+RECOVERY_SKIP = 20e-6
+RECOVERY_BOUNDS_US = (1.0, 1000.0)
 
 
 class FitError(Exception):
     pass
 
 
+def tap_sum(code):
+    """Share of R_nom that code k leaves in each tapped resistor."""
+    if not 0 <= code <= 7 or code != int(code):
+        raise FitError(f"code {code} out of range")
+    return 0.76 + 0.08 * code
+
+
 # -----------------------------------------------------------------------------
-# Shape
+# Stage responses, stepped as the model steps them
 # -----------------------------------------------------------------------------
 
-def cr_rc2(u):
-    """CR-RC2 pulse at u = t / tau, scaled to 1 at its peak (u = 2)."""
-    return (u / 2) ** 2 * math.exp(2 - u)
+def lag(values, tau, step=STEP):
+    """First-order lag of unity gain, exact for a value held over each step."""
+    if not tau > 0:
+        raise FitError(f"time constant {tau} is not positive")
+    pole = 1 - math.exp(-step / tau)
+    state, result = 0.0, []
+    for value in values:
+        state += pole * (value - state)
+        result.append(state)
+    return result
 
 
-def rise_share(share):
-    """u = t / tau at which the CR-RC2 pulse first reaches `share` of its peak."""
-    if not 0 < share < 1:
-        raise FitError(f"share {share} lies outside (0, 1)")
-    low, high = 0.0, 2.0
-    for _ in range(80):
-        middle = (low + high) / 2
-        if cr_rc2(middle) < share:
-            low = middle
+def sallen_key(values, tau, damping, gain=1.0, step=STEP):
+    """tau^2 y'' + 2 damping tau y' + y = gain u by the trapezoidal rule."""
+    if not tau > 0 or not damping > 0:
+        raise FitError(f"Sallen-Key time constant {tau} or damping {damping} is not positive")
+    a = step / (2 * tau)
+    near, far = 1 + a * a + 2 * damping * a, 1 - a * a - 2 * damping * a
+    fall = slope = previous = 0.0
+    result = []
+    for value in values:
+        next_slope = (slope * far + a * (gain * (previous + value) - 2 * fall)) / near
+        fall += a * (slope + next_slope)
+        slope, previous = next_slope, value
+        result.append(fall)
+    return result
+
+
+def front_response(current, tau_csa, tau_amp, tau_i, transresistance):
+    """Fall of out2 for a current into the input: both rises and Ri || Ci."""
+    return [transresistance * value for value in lag(lag(lag(current, tau_csa), tau_amp), tau_i)]
+
+
+def back_response(fall2, gain, tau_s, damping, tau_out):
+    """Fall of out3 for a fall of out2: Sallen-Key stage and output filter."""
+    return lag(sallen_key(fall2, tau_s, damping, gain), tau_out)
+
+
+# -----------------------------------------------------------------------------
+# Search
+# -----------------------------------------------------------------------------
+
+def nelder_mead(cost, start, scale=0.3, iterations=400):
+    """Minimum of `cost` near `start` by the downhill simplex, deterministic."""
+    points = [list(start)]
+    for index in range(len(start)):
+        point = list(start)
+        point[index] += scale
+        points.append(point)
+    values = [cost(point) for point in points]
+    for _ in range(iterations):
+        order = sorted(range(len(points)), key=lambda i: values[i])
+        points = [points[i] for i in order]
+        values = [values[i] for i in order]
+        if abs(values[-1] - values[0]) <= 1e-12 * (abs(values[0]) + 1e-30):
+            break
+        centre = [sum(p[i] for p in points[:-1]) / (len(points) - 1) for i in range(len(start))]
+        worst = points[-1]
+        reflected = [c + (c - w) for c, w in zip(centre, worst)]
+        value = cost(reflected)
+        if value < values[0]:
+            expanded = [c + 2 * (c - w) for c, w in zip(centre, worst)]
+            expanded_value = cost(expanded)
+            points[-1], values[-1] = (expanded, expanded_value) if expanded_value < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
         else:
-            high = middle
-    return (low + high) / 2
+            contracted = [c + 0.5 * (w - c) for c, w in zip(centre, worst)]
+            contracted_value = cost(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                best = points[0]
+                points = [best] + [[b + 0.5 * (p - b) for b, p in zip(best, point)] for point in points[1:]]
+                values = [values[0]] + [cost(point) for point in points[1:]]
+    best = min(range(len(points)), key=lambda i: values[i])
+    return points[best], values[best]
 
 
-def tau_from_peaking(peaking):
-    """Time constant of the CR-RC2 pulse whose PEAKING_SHARE-to-peak time is `peaking`."""
-    if not peaking > 0:
-        raise FitError(f"peaking time {peaking} is not positive")
-    return peaking / (2 - rise_share(measure.PEAKING_SHARE))
+def scaled_residual(model, target):
+    """Least-squares scale of `model` onto `target`, and the residual."""
+    energy = sum(m * m for m in model)
+    if energy <= 0:
+        return 0.0, sum(t * t for t in target)
+    scale = sum(m * t for m, t in zip(model, target)) / energy
+    return scale, sum((scale * m - t) ** 2 for m, t in zip(model, target))
 
 
 # -----------------------------------------------------------------------------
-# Fits
+# Waveforms
 # -----------------------------------------------------------------------------
+
+def grid(start, stop, step=STEP):
+    count = int(round((stop - start) / step))
+    return [start + step * index for index in range(count + 1)]
+
+
+def resample(time, values, instants):
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise FitError(f"the fit window {instants[0]:.4g} to {instants[-1]:.4g} s lies outside the run")
+    result, index = [], 0
+    for when in instants:
+        while index + 2 < len(time) and time[index + 1] <= when:
+            index += 1
+        span = time[index + 1] - time[index]
+        share = (when - time[index]) / span if span > 0 else 0.0
+        result.append(values[index] + share * (values[index + 1] - values[index]))
+    return result
+
+
+def falls(time, values, start, stop):
+    """Fall of a waveform from its mean over WINDOW_BEFORE ahead of `start`,
+    on the model's grid from there to `stop`."""
+    instants = grid(start - WINDOW_BEFORE, stop)
+    samples = resample(time, values, instants)
+    before = [s for t, s in zip(instants, samples) if t < start]
+    level = sum(before) / len(before)
+    return instants, [level - s for s in samples], level
+
 
 def quadratic_through_origin(charges, amplitudes):
     """(c1, c2) of amplitude = c1 q + c2 q^2 by least squares."""
@@ -78,60 +194,291 @@ def quadratic_through_origin(charges, amplitudes):
     t1 = sum(q * a for q, a in zip(charges, amplitudes))
     t2 = sum(q ** 2 * a for q, a in zip(charges, amplitudes))
     determinant = s2 * s4 - s3 ** 2
-    if determinant <= 0:
+    if determinant <= 1e-12 * s2 * s4:
         raise FitError("a quadratic fit needs three different charges")
     return (t1 * s4 - t2 * s3) / determinant, (s2 * t2 - s3 * t1) / determinant
 
 
-def pulse_train(time, output, found):
-    """(charge fC, amplitude V, peaking s, baseline V) of each charge."""
-    results = []
-    for index, (start, _, charge) in enumerate(found):
-        stop = found[index + 1][0] if index + 1 < len(found) else time[-1]
-        baseline, amplitude, peaking = measure.shaped_pulse(time, output, start, stop)
-        results.append((charge, amplitude, peaking, baseline))
-    return results
+# -----------------------------------------------------------------------------
+# Stage fits
+# -----------------------------------------------------------------------------
 
+def fit_front(time, out2, current, start):
+    """Rise of the charge amplifier and of the integrator's amplifier, tau_i
+    and the transresistance N Ri from the front run's out2 after one charge.
 
-def fit(code, rc_factor, low, high, reset_low_mv, reset_high_mv, bias_start_us, floor_v):
-    """Model parameters from the block runs.
-
-    `low` is the pulse train at 10 pA and `high` the first charge of the run
-    at 2 nA, each as pulse_train returns them. The first charge of both is
-    the same, so it gives the gain change and the baseline shift.
+    The two rises enter the pulse alike, so the shorter is given to the
+    charge amplifier.
     """
-    if len(low) < 3 or not high:
-        raise FitError(f"{len(low)} charges at 10 pA and {len(high)} at 2 nA")
-    if not 0 <= code <= 7 or not rc_factor > 0:
-        raise FitError(f"code {code} or RC factor {rc_factor} out of range")
-    if abs(low[0][0] / high[0][0] - 1) > 0.01:
-        raise FitError("the first charges at the two leakages differ")
-    if not reset_high_mv > reset_low_mv > 0:
-        raise FitError(f"reset drops {reset_low_mv} and {reset_high_mv} mV are not rising with leakage")
-    charges = [q for q, _, _, _ in low]
-    amplitudes = [a for _, a, _, _ in low]
-    c1, c2 = quadratic_through_origin(charges, amplitudes)
+    instants, fall, _ = falls(time, out2, start, start + WINDOW_AFTER)
+    drive = resample(time, current, instants)
+    if max(fall) <= 0:
+        raise FitError("out2 does not fall after the charge")
+
+    def shape(point):
+        tau_csa, tau_amp, tau_i = (math.exp(p) for p in point)
+        return front_response(drive, tau_csa, tau_amp, tau_i, 1.0)
+
+    def cost(point):
+        return scaled_residual(shape(point), fall)[1]
+
+    best, _ = nelder_mead(cost, [math.log(30e-9), math.log(90e-9), math.log(1e-6)])
+    transresistance, residual = scaled_residual(shape(best), fall)
+    tau_csa, tau_amp, tau_i = sorted(math.exp(p) for p in best[:2]) + [math.exp(best[2])]
+    return {"tau_csa": tau_csa, "tau_amp": tau_amp, "tau_i": tau_i, "transresistance": transresistance,
+            "rms": math.sqrt(residual / len(fall))}
+
+
+def fit_back(time2, out2, time3, out3, start):
+    """K, tau_s, damping and the output filter from the replay's out3 against
+    the out2 that it replays, after one charge."""
+    _, fall2, _ = falls(time2, out2, start, start + WINDOW_AFTER)
+    _, fall3, _ = falls(time3, out3, start, start + WINDOW_AFTER)
+    if max(fall3) <= 0:
+        raise FitError("out3 does not fall after the charge")
+
+    def shape(point):
+        tau_s, damping, tau_out = (math.exp(p) for p in point)
+        return back_response(fall2, 1.0, tau_s, damping, tau_out)
+
+    def cost(point):
+        return scaled_residual(shape(point), fall3)[1]
+
+    best, _ = nelder_mead(cost, [math.log(1.1e-6), math.log(1.0), math.log(100e-9)])
+    gain, residual = scaled_residual(shape(best), fall3)
+    tau_s, damping, tau_out = (math.exp(p) for p in best)
+    return {"gain": gain, "tau_s": tau_s, "damping": damping, "tau_out": tau_out,
+            "rms": math.sqrt(residual / len(fall3))}
+
+
+def fit_follower(time, out3, out, start, stop):
+    """Gain, quadratic term (per volt) and time constant of out against out3
+    over the whole charge train, falls taken from the level before `start`."""
+    instants, fall3, _ = falls(time, out3, start, stop)
+    _, fall, _ = falls(time, out, start, stop)
+
+    def solve(tau):
+        tracked = lag(fall3, tau)
+        s2 = sum(x * x for x in tracked)
+        s3 = sum(x ** 3 for x in tracked)
+        s4 = sum(x ** 4 for x in tracked)
+        t1 = sum(x * y for x, y in zip(tracked, fall))
+        t2 = sum(x * x * y for x, y in zip(tracked, fall))
+        determinant = s2 * s4 - s3 ** 2
+        if determinant <= 0:
+            raise FitError("out3 does not move in the follower fit")
+        c1 = (t1 * s4 - t2 * s3) / determinant
+        c2 = (s2 * t2 - s3 * t1) / determinant
+        residual = sum((c1 * x + c2 * x * x - y) ** 2 for x, y in zip(tracked, fall))
+        return c1, c2, residual
+
+    # golden section on log tau from 1 to 100 ns
+    low, high = math.log(1e-9), math.log(100e-9)
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(30):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(math.exp(left))[2] < solve(math.exp(right))[2]:
+            high = right
+        else:
+            low = left
+    tau = math.exp((low + high) / 2)
+    c1, c2, residual = solve(tau)
     if c1 <= 0:
-        raise FitError(f"the gain {c1} is not positive")
-    peaking = sum(p for _, _, p, _ in low) / len(low)
-    tau = tau_from_peaking(peaking)
-    base_low, base_high = low[0][3], high[0][3]
-    slope = (base_low - base_high) / (LEAK_HIGH - LEAK_LOW)
-    gain_low = low[0][1] / low[0][0]
-    gain_high = high[0][1] / high[0][0]
+        raise FitError(f"follower gain {c1} is not positive")
+    return {"gain": c1, "nonlinear": c2 / c1, "tau": tau, "rms": math.sqrt(residual / len(fall))}
+
+
+def peak_falls(instants, fall, found):
+    """Largest fall after each charge, before the next."""
+    peaks = []
+    for index, (start, _, _) in enumerate(found):
+        stop = found[index + 1][0] if index + 1 < len(found) else instants[-1]
+        window = [f for t, f in zip(instants, fall) if start <= t < stop]
+        if not window:
+            raise FitError(f"no samples after the charge at {start:.4g} s")
+        peaks.append(max(window))
+    return peaks
+
+
+def fit_int_nonlinearity(time, out2, current, found, front):
+    """Quadratic term of out2 (per volt): its measured peaks against the
+    linear front response over the whole charge train."""
+    start = found[0][0]
+    instants, fall, _ = falls(time, out2, start, time[-1] - STEP)
+    drive = resample(time, current, instants)
+    linear = front_response(drive, front["tau_csa"], front["tau_amp"], front["tau_i"],
+                            front["transresistance"])
+    c1, c2 = quadratic_through_origin(peak_falls(instants, linear, found), peak_falls(instants, fall, found))
+    return c2 / c1 ** 2
+
+
+def recovery_gain(tau, back, follower):
+    """Fall of out per volt of an out2 offset decaying with `tau`, once the
+    stages have taken up its decay."""
+    s = -1 / tau
+    sallen_key_gain = back["gain"] / (back["tau_s"] ** 2 * s * s + 2 * back["damping"] * back["tau_s"] * s + 1)
+    return follower["gain"] * sallen_key_gain / (1 + back["tau_out"] * s) / (1 + follower["tau"] * s)
+
+
+def fit_recovery(time, out, release, charge, baseline, back, follower):
+    """Offset of out2 at the release of hold (V) and its decay (s), from the
+    channel run's baseline ahead of its charge against the static baseline."""
+    start, stop = release + RECOVERY_SKIP, charge - measure.BASELINE_WINDOW
+    if stop - start < 2e-6:
+        raise FitError(f"only {1e6 * (stop - start):.2g} us of baseline between the release and the charge")
+    instants = grid(start, stop, 50e-9)
+    short = [baseline - value for value in resample(time, out, instants)]
+
+    def solve(log_tau):
+        tau = math.exp(log_tau)
+        shape = [recovery_gain(tau, back, follower) * math.exp(-(t - release) / tau) for t in instants]
+        offset, residual = scaled_residual(shape, short)
+        return offset, residual
+
+    low, high = (math.log(bound * 1e-6) for bound in RECOVERY_BOUNDS_US)
+    tries = [low + (high - low) * index / 60 for index in range(61)]
+    best = min(tries, key=lambda value: solve(value)[1])
+    low, high = max(low, best - (high - low) / 60), min(high, best + (high - low) / 60)
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(left)[1] < solve(right)[1]:
+            high = right
+        else:
+            low = left
+    log_tau = (low + high) / 2
+    return solve(log_tau)[0], math.exp(log_tau)
+
+
+# -----------------------------------------------------------------------------
+# Parameters
+# -----------------------------------------------------------------------------
+
+def output_fall(fall3, follower):
+    return follower["gain"] * fall3 * (1 + follower["nonlinear"] * fall3)
+
+
+def static_fall3(leak, front, copy_error, int_nonlinear, back):
+    fall2 = front["transresistance"] * (1 + copy_error) * leak
+    return back["gain"] * fall2 * (1 + int_nonlinear * fall2)
+
+
+def fit(code, rc_factor, stages, levels):
+    """The model's parameters from the stage fits and levels of one corner.
+
+    `stages` holds front, back and follower as their fits return them, the
+    quadratic term of out2 and the levels of out2 at both leakages. `levels`
+    holds the baseline of out at 10 pA, the reset drops, the bias start, the
+    floor, the sleep level and the recovery (offset, decay).
+    """
+    tap = tap_sum(code)
+    if not rc_factor > 0:
+        raise FitError(f"RC factor {rc_factor} is not positive")
+    front, back, follower = stages["front"], stages["back"], stages["follower"]
+    if not levels["reset_high_mv"] > levels["reset_low_mv"] > 0:
+        raise FitError(f"reset drops {levels['reset_low_mv']} and {levels['reset_high_mv']} mV "
+                       "are not rising with leakage")
+    if not front["transresistance"] > 0 or not back["gain"] > 0:
+        raise FitError("a stage gain is not positive")
+
+    # the copies' DC share from out2's fall between the two leakages
+    out2_shift = stages["out2_low"] - stages["out2_high"]
+    copy_error = out2_shift / (front["transresistance"] * (LEAK_HIGH - LEAK_LOW)) - 1
+    ri = front["transresistance"] / COPIES
+    fall3 = static_fall3(LEAK_LOW, front, copy_error, stages["int_nonlinear"], back)
+    offset, decay = levels["recovery"]
     return {
         "RC_FACTOR": rc_factor,
-        "GAIN_MV_FC": c1 * 1e3,
-        "NONLINEARITY": c2 / c1 ** 2,
-        "TAU_US": tau * 1e6 / (rc_factor * (0.76 + 0.08 * code)),
-        "GAIN_LEAK_PCT": 100 * (gain_high / gain_low - 1),
-        "BASELINE_V": base_low + slope * LEAK_LOW,
-        "BASELINE_MV_NA": slope * 1e-6,
-        "RESET_LOW_MV": reset_low_mv,
-        "RESET_HIGH_MV": reset_high_mv,
-        "BIAS_START_US": bias_start_us,
-        "FLOOR_V": floor_v,
+        "TAU_CSA_NS": 1e9 * front["tau_csa"],
+        "RESET_LOW_MV": levels["reset_low_mv"],
+        "RESET_HIGH_MV": levels["reset_high_mv"],
+        "COPY_ERROR": copy_error,
+        "TAU_AMP_NS": 1e9 * front["tau_amp"],
+        "CI_FF": 1e15 * front["tau_i"] / ri,
+        "RI_MOHM": 1e-6 * ri / tap,
+        "INT_NONLINEAR": stages["int_nonlinear"],
+        "SK_GAIN": back["gain"],
+        "TAU_S_US": 1e6 * back["tau_s"] / tap,
+        "SK_DAMPING": back["damping"],
+        "TAU_OUT_NS": 1e9 * back["tau_out"],
+        "FOLLOWER_GAIN": follower["gain"],
+        "FOLLOWER_NONLIN": follower["nonlinear"],
+        "TAU_FOLLOWER_NS": 1e9 * follower["tau"],
+        "BASELINE_V": levels["baseline_low"] + output_fall(fall3, follower),
+        "FLOOR_V": levels["floor_v"],
+        "SLEEP_V": levels["sleep_v"],
+        "HOLD_V": levels["floor_v"],
+        "RECOVERY_MV": 1e3 * offset,
+        "RECOVERY_US": 1e6 * decay,
+        "BIAS_START_US": levels["bias_start_us"],
     }
+
+
+# -----------------------------------------------------------------------------
+# Pulse shape
+# -----------------------------------------------------------------------------
+
+def parabola_vertex(times, values):
+    """Instant and value of the vertex of the least-squares parabola."""
+    if len(times) < 3:
+        raise FitError("a parabola needs three or more points")
+    centre = times[len(times) // 2]
+    xs = [t - centre for t in times]
+    sums = [sum(x ** k for x in xs) for k in range(5)]
+    moments = [sum(x ** k * y for x, y in zip(xs, values)) for k in range(3)]
+    matrix = [[sums[0], sums[1], sums[2]], [sums[1], sums[2], sums[3]], [sums[2], sums[3], sums[4]]]
+    determinant = (matrix[0][0] * (matrix[1][1] * matrix[2][2] - matrix[1][2] * matrix[2][1])
+                   - matrix[0][1] * (matrix[1][0] * matrix[2][2] - matrix[1][2] * matrix[2][0])
+                   + matrix[0][2] * (matrix[1][0] * matrix[2][1] - matrix[1][1] * matrix[2][0]))
+    if determinant == 0:
+        raise FitError("the points around the peak do not place a parabola")
+
+    def replaced(column):
+        rows = [row[:] for row in matrix]
+        for row, moment in zip(rows, moments):
+            row[column] = moment
+        return (rows[0][0] * (rows[1][1] * rows[2][2] - rows[1][2] * rows[2][1])
+                - rows[0][1] * (rows[1][0] * rows[2][2] - rows[1][2] * rows[2][0])
+                + rows[0][2] * (rows[1][0] * rows[2][1] - rows[1][1] * rows[2][0]))
+
+    c0, c1, c2 = (replaced(column) / determinant for column in range(3))
+    if c2 <= 0:
+        raise FitError("the pulse has no rounded peak")
+    x = -c1 / (2 * c2)
+    return centre + x, c0 + c1 * x + c2 * x * x
+
+
+def pulse_shape(time, out, start, stop):
+    """Amplitude (V), peak instant after `start` (s) and the tail at
+    TAIL_US after the peak (% of the amplitude) of a falling pulse."""
+    baseline, amplitude, _ = measure.shaped_pulse(time, out, start, stop)
+    window = [i for i, t in enumerate(time) if start <= t <= min(stop, start + measure.PULSE_WINDOW)]
+    lowest = min(window, key=lambda i: out[i])
+    near = [i for i in window if abs(time[i] - time[lowest]) <= PEAK_SPAN]
+    peak, _ = parabola_vertex([time[i] for i in near], [out[i] for i in near])
+    tails = []
+    for delay in TAIL_US:
+        when = peak + delay * 1e-6
+        if when > time[-1]:
+            raise FitError(f"the run ends before the tail {delay} us after the peak")
+        tails.append(100 * (baseline - measure.value_at(time, out, when)) / amplitude)
+    return amplitude, peak - start, tails
+
+
+def falling_edge(time, signal):
+    """First instant at which a logic signal falls through half its highest level."""
+    level = max(signal) / 2
+    for index in range(1, len(signal)):
+        if signal[index - 1] >= level > signal[index]:
+            share = (signal[index - 1] - level) / (signal[index - 1] - signal[index])
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    raise FitError("a logic signal never falls")
+
+
+def level_windows(enabled, released):
+    """Windows of the sleep level before en rises and of the hold level before
+    hold opens."""
+    return (enabled - 0.5e-6, enabled - 0.05e-6), (released - 1.5e-6, released - 0.1e-6)
 
 
 # -----------------------------------------------------------------------------
@@ -146,9 +493,16 @@ def compile_model(root, folder, pdk_root, parameters, name="mudex_bench"):
     missing = [key for key in PARAMETERS if key not in parameters]
     if missing:
         raise FitError(f"no value for {', '.join(missing)}")
+    unknown = [key for key in parameters if key not in PARAMETERS + NOISE_PARAMETERS]
+    if unknown:
+        raise FitError(f"the model has no parameter {', '.join(unknown)}")
     command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", f"-I{kit}", "-s", "mudex_bench",
                "-o", target]
-    command += [f"-Pmudex_bench.{key}={parameters[key]:.9g}" for key in PARAMETERS]
+    for key in PARAMETERS + NOISE_PARAMETERS:
+        if key in parameters:
+            value = parameters[key]
+            command.append(f"-Pmudex_bench.{key}={int(value)}" if key == "SEED" else
+                           f"-Pmudex_bench.{key}={value:.9g}")
     command += [os.path.join(kit, "primitives.v"), os.path.join(kit, "sky130_fd_sc_hd.v")]
     command += [os.path.join(root, source) for source in MODEL_SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -242,6 +596,16 @@ def found_charges(charges):
     return [(start * 1e-9, (start + 110) * 1e-9, fc) for start, fc in charges]
 
 
+def pulse_train(time, output, found):
+    """(charge fC, amplitude V, peaking s, baseline V) of each charge."""
+    results = []
+    for index, (start, _, charge) in enumerate(found):
+        stop = found[index + 1][0] if index + 1 < len(found) else time[-1]
+        baseline, amplitude, peaking = measure.shaped_pulse(time, output, start, stop)
+        results.append((charge, amplitude, peaking, baseline))
+    return results
+
+
 def hit_figures(time, out, charges):
     """Gain, mean peaking time and INL of a charge train."""
     train = pulse_train(time, out, found_charges(charges))
@@ -285,17 +649,23 @@ def wake_time(vvp, folder, leak, name):
     return 1e6 * (max(settled, raised) - enabled)
 
 
+def agreement_run(vvp, folder, leak):
+    """Model waveform of 4 fC after the wake, as the channel run drives it."""
+    points = stimulus(leak, [(AGREEMENT_NS, AGREEMENT_FC)], stop_ns=AGREEMENT_STOP_NS)
+    time, out, _, _ = run_model(vvp, points, folder, "model_agree")
+    return time, out
+
+
 def agreement_peak(vvp, folder, leak):
     """Model peak (V) of 4 fC after the wake, as the channel run drives it."""
-    charges = [(AGREEMENT_NS, AGREEMENT_FC)]
-    points = stimulus(leak, charges, stop_ns=AGREEMENT_STOP_NS)
-    time, out, _, _ = run_model(vvp, points, folder, "model_agree")
-    _, amplitude, _, _ = pulse_train(time, out, found_charges(charges))[0]
+    time, out = agreement_run(vvp, folder, leak)
+    _, amplitude, _, _ = pulse_train(time, out, found_charges([(AGREEMENT_NS, AGREEMENT_FC)]))[0]
     return amplitude
 
 
 def write_parameters(parameters, path):
     """The fitted parameters as iverilog -P lines, for a user of the model."""
     with open(path, "w") as handle:
-        for key in PARAMETERS:
-            handle.write(f"{key} = {parameters[key]:.6g}\n")
+        for key in PARAMETERS + NOISE_PARAMETERS:
+            if key in parameters:
+                handle.write(f"{key} = {parameters[key]:.6g}\n")

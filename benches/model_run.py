@@ -2,17 +2,20 @@
 # =============================================================================
 # model_run.py  Model fit at one corner and its agreement
 # =============================================================================
-"""Fits the real-number model to block runs and checks it against the channel.
+"""Fits the real-number model's stages to block runs and checks it against
+the channel.
 
     model_run.py
 
 A command bench of the sign-off tool. At the code that the tuning run finds,
 the core (with the bias block) answers pixel charges at 10 pA and 2 nA, the
-shaper and buffer replay its out2, the bias block starts from its enable and
-the shaper's swing is swept. The model's parameters are fitted to these runs
-and the model runs in Icarus. One whole-channel run, woken by the sequencer,
-takes 4 fC from the pixel's current source at 10 pA, and the model's peak
-for the same stimulus is compared with it.
+shaper and buffer replay its out2, the bias block starts from its enable, the
+shaper's swing is swept and the channel sleeps. Each stage of the model is
+fitted to the run that holds it. One whole-channel run, woken by the
+sequencer, takes 4 fC from the pixel's current source at 10 pA. The model is
+driven by the same stimulus and compared with it on peak, peak time, tail,
+and the output asleep and during hold. The noise deck gives the ENC of the
+corner for the model's noise.
 """
 
 import os
@@ -29,7 +32,9 @@ FRONT_DECK = "benches/model/front.sp"
 BACK_DECK = "benches/model/back.sp"
 BIAS_DECK = "benches/model/bias.sp"
 SWING_DECK = "benches/model/swing.sp"
+LEVELS_DECK = "benches/model/levels.sp"
 CHANNEL_DECK = "benches/model/channel.sp"
+NOISE_DECK = "benches/noise.sp"
 # End of each front run, for the shaper's replay
 FRONT_STOP = {"low": "89u", "high": "17u"}
 
@@ -40,8 +45,8 @@ def log_value(folder, run, name):
 
 
 def replay(corner, code, level):
-    """Shaper and buffer run on the front run's out2 at one leakage, and its
-    pulse train against the front run's charges."""
+    """Front run at one leakage (time, out2, input current, charges) and the
+    shaper and buffer run on its out2 (time, out, out3)."""
     folder = corner.folder
     time, (out2, charge) = measure.read_wrdata(os.path.join(folder, f"front_{level}.txt"), 2)
     with open(os.path.join(folder, "out2.txt"), "w") as handle:
@@ -49,25 +54,28 @@ def replay(corner, code, level):
             handle.write(f"{when:.9e} {value:.9e}\n")
     corner.run(BACK_DECK, f"back_{level}", {"code": code, "stop": FRONT_STOP[level]})
     shutil.move(os.path.join(folder, "back.txt"), os.path.join(folder, f"back_{level}.txt"))
-    back_time, (out,) = measure.read_wrdata(os.path.join(folder, f"back_{level}.txt"), 1)
+    back_time, (out, out3) = measure.read_wrdata(os.path.join(folder, f"back_{level}.txt"), 2)
+    current = [measure.PIXEL_SIEMENS * value for value in charge]
     found = measure.pulses(time, charge, measure.PIXEL_SIEMENS)
-    return model_fit.pulse_train(back_time, out, found)
+    return (time, out2, current, found), (back_time, out, out3)
 
 
-def channel_peak(folder):
-    """Peak (V) of the 4 fC charge in the whole-channel run."""
-    time, (out, charge, _, _) = measure.read_wrdata(os.path.join(folder, "channel.txt"), 4)
+def read_channel(folder):
+    """Time, out, charges, en rise and hold release of the whole-channel run."""
+    time, (out, charge, _, enable, hold) = measure.read_wrdata(os.path.join(folder, "channel.txt"), 5)
     found = measure.pulses(time, charge, measure.PIXEL_SIEMENS)
     if len(found) != 1:
         raise measure.MeasureError(f"{len(found)} charges in the channel run, expected 1")
-    start, _, charge_fc = found[0]
-    _, amplitude, _ = measure.shaped_pulse(time, out, start, time[-1])
-    return amplitude, charge_fc
+    enabled = measure.rising_edge(time, enable)
+    released = model_fit.falling_edge(time, hold)
+    if not enabled < released < found[0][0]:
+        raise measure.MeasureError("the channel run does not release hold between the wake and its charge")
+    return time, out, found, enabled, released
 
 
 def fit_corner(corner):
-    """The tuned code and the model's parameters at one corner, from the
-    tuning run and the block runs."""
+    """The tuned code, the model's parameters at one corner and the
+    whole-channel run, from the tuning run, the block runs and that run."""
     folder = corner.folder
     code = tuned_run.tuned_code(corner.run(tuned_run.TUNING_DECK, "tuning"))
     # The model's replica raises tuned at RC_FACTOR x 6.16 us, so the factor
@@ -76,18 +84,75 @@ def fit_corner(corner):
     # (ff_hot, code 6 against 7).
     rc_factor = log_value(folder, "tuning", "trip_us") / model_fit.REPLICA_CROSSING_US
 
+    # block runs
     corner.run(FRONT_DECK, "front", {"code": code})
-    low = replay(corner, code, "low")
-    high = replay(corner, code, "high")
+    (time, out2, current, found), (back_time, out, out3) = replay(corner, code, "low")
+    (high_time, high_out2, _, high_found), _ = replay(corner, code, "high")
     corner.run(BIAS_DECK, "bias")
     corner.run(SWING_DECK, "swing", {"code": code})
-    parameters = model_fit.fit(code, rc_factor, low, high,
-                               log_value(folder, "front", "reset_low_mv"),
-                               log_value(folder, "front", "reset_high_mv"),
-                               log_value(folder, "bias", "bias_start_us"),
-                               log_value(folder, "swing", "floor_v"))
+    corner.run(LEVELS_DECK, "levels", {"code": code})
+    corner.run(CHANNEL_DECK, "channel")
+    channel = read_channel(folder)
+
+    # stages
+    start = found[0][0]
+    front = model_fit.fit_front(time, out2, current, start)
+    back = model_fit.fit_back(time, out2, back_time, out3, start)
+    follower = model_fit.fit_follower(back_time, out3, out, start, back_time[-1] - model_fit.STEP)
+    baseline_low, _, _ = measure.shaped_pulse(back_time, out, start, found[1][0])
+    stages = {
+        "front": front, "back": back, "follower": follower,
+        "int_nonlinear": model_fit.fit_int_nonlinearity(time, out2, current, found, front),
+        "out2_low": measure.mean_over(time, out2, start - measure.BASELINE_WINDOW, start),
+        "out2_high": measure.mean_over(high_time, high_out2, high_found[0][0] - measure.BASELINE_WINDOW,
+                                       high_found[0][0]),
+    }
+    channel_time, channel_out, channel_found, _, released = channel
+    levels = {
+        "baseline_low": baseline_low,
+        "reset_low_mv": log_value(folder, "front", "reset_low_mv"),
+        "reset_high_mv": log_value(folder, "front", "reset_high_mv"),
+        "bias_start_us": log_value(folder, "bias", "bias_start_us"),
+        "floor_v": log_value(folder, "swing", "floor_v"),
+        "sleep_v": log_value(folder, "levels", "sleep_v"),
+        "recovery": model_fit.fit_recovery(channel_time, channel_out, released, channel_found[0][0],
+                                           baseline_low, back, follower),
+    }
+    parameters = model_fit.fit(code, rc_factor, stages, levels)
     model_fit.write_parameters(parameters, os.path.join(folder, "parameters.txt"))
-    return code, parameters
+    return code, parameters, channel
+
+
+def noise_enc(corner, code):
+    """ENC of the corner (e) from the noise deck at the tuned code."""
+    corner.run(NOISE_DECK, "run", {"code": code})
+    figures = dict(measure.noise(corner.folder))
+    return figures["enc_e"]
+
+
+def comparison(channel, model_time, model_out):
+    """Figures of the model against the whole-channel run."""
+    time, out, found, enabled, released = channel
+    start, _, delivered = found[0]
+    transistor = model_fit.pulse_shape(time, out, start, time[-1])
+    model = model_fit.pulse_shape(model_time, model_out, start, model_time[-1])
+    sleep, hold = model_fit.level_windows(enabled, released)
+    figures = [("channel_peak_mv", 1e3 * transistor[0]), ("channel_charge_fc", delivered),
+               ("model_peak_mv", 1e3 * model[0]),
+               ("agree_pct", 100 * abs(model[0] / transistor[0] - 1)),
+               ("channel_peak_time_us", 1e6 * transistor[1]), ("model_peak_time_us", 1e6 * model[1]),
+               ("peak_time_us", 1e6 * abs(model[1] - transistor[1]))]
+    tails = [abs(m - t) for m, t in zip(model[2], transistor[2])]
+    for delay, channel_tail, model_tail, difference in zip(model_fit.TAIL_US, transistor[2], model[2], tails):
+        figures += [(f"channel_tail_{delay}us_pct", channel_tail), (f"model_tail_{delay}us_pct", model_tail),
+                    (f"tail_{delay}us_pct", difference)]
+    figures.append(("tail_pct", max(tails)))
+    for name, (low, high) in (("sleep", sleep), ("hold", hold)):
+        channel_level = measure.mean_over(time, out, low, high)
+        model_level = measure.mean_over(model_time, model_out, low, high)
+        figures += [(f"channel_{name}_v", channel_level), (f"model_{name}_v", model_level),
+                    (f"{name}_mv", 1e3 * abs(model_level - channel_level))]
+    return figures
 
 
 def main(arguments):
@@ -96,28 +161,26 @@ def main(arguments):
         return 2
     try:
         corner = tuned_run.Corner()
-        code, parameters = fit_corner(corner)
-
-        corner.run(CHANNEL_DECK, "channel")
+        code, parameters, channel = fit_corner(corner)
         channel_code = log_value(corner.folder, "channel", "code")
-        transistor, delivered = channel_peak(corner.folder)
 
         vvp = model_fit.compile_model(corner.root, corner.folder,
                                       os.environ.get("PDK_ROOT", "/opt/pdk"), parameters)
-        model = model_fit.agreement_peak(vvp, corner.folder, model_fit.LEAK_LOW)
-        figures = model_fit.model_figures(vvp, corner.folder)
+        model_time, model_out = model_fit.agreement_run(vvp, corner.folder, model_fit.LEAK_LOW)
+        figures = comparison(channel, model_time, model_out)
+        figures += model_fit.model_figures(vvp, corner.folder)
+        enc = noise_enc(corner, code)
     except (tuned_run.RunError, measure.MeasureError, model_fit.FitError) as error:
         print(f"model_run: {error}", file=sys.stderr)
         return 1
 
+    with open(os.path.join(corner.folder, "parameters.txt"), "a") as handle:
+        handle.write(f"ENC_E = {enc:.6g}\n")
     print(f"code = {code}")
     print(f"channel_code = {channel_code:g}")
     for key in model_fit.PARAMETERS:
         print(f"parameter {key} = {parameters[key]:.6g}")
-    print(f"channel_peak_mv = {1e3 * transistor:.6g}")
-    print(f"channel_charge_fc = {delivered:.6g}")
-    print(f"model_peak_mv = {1e3 * model:.6g}")
-    print(f"agree_pct = {100 * abs(model / transistor - 1):.6g}")
+    print(f"enc_e = {enc:.6g}")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

@@ -62,9 +62,9 @@ Cw_ib_buf  ib_buf  0 20f
 .option klu
 
 .control
-save out out2
+save out out3
 tran 10n $&stop_time
-wrdata back.txt v(out)
+wrdata back.txt v(out) v(out3)
 .endc
 
 .end

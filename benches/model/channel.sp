@@ -29,9 +29,9 @@ Gcharge in 0 charge 0 1u
 .option klu
 
 .control
-save out charge ready en code0_i code1_i code2_i
+save out charge ready en hold_i code0_i code1_i code2_i
 tran 10n 55u
-wrdata channel.txt v(out) v(charge) v(ready) v(en)
+wrdata channel.txt v(out) v(charge) v(ready) v(en) v(hold_i)
 
 * code found by the wake's tuning
 meas tran bit0 find v(code0_i) at=55u

@@ -31,7 +31,7 @@ XLi  ib_int  ib_int  0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58
 XLt  ib_tune ib_tune 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
-dc vout2 0 1.2 0.01
+dc vout2 0 1.2 0.1
 let floor_v = vecmin(v(out))
 echo "floor_v = $&floor_v"
 .endc
