@@ -42,7 +42,7 @@ WINDOW_BEFORE = 1e-6
 WINDOW_AFTER = 11.9e-6
 TAIL_US = (1, 3, 6)
 # Samples within this time of the lowest one place the peak by a parabola
-PEAK_SPAN = 0.3e-6
+PEAK_SPAN = 0.1e-6
 # Recovery fit: from this long after the release of hold to the baseline
 # window of the charge
 RECOVERY_SKIP = 20e-6
@@ -184,6 +184,15 @@ def falls(time, values, start, stop):
     return instants, [level - s for s in samples], level
 
 
+def signal_current(time, current, instants, start):
+    """Input current on the grid, less the leakage that flows before `start`,
+    whose fall is already in the level that the falls are taken from."""
+    samples = resample(time, current, instants)
+    before = [c for t, c in zip(instants, samples) if t < start]
+    leak = sum(before) / len(before)
+    return [c - leak for c in samples]
+
+
 def quadratic_through_origin(charges, amplitudes):
     """(c1, c2) of amplitude = c1 q + c2 q^2 by least squares."""
     if len(charges) < 3 or len(charges) != len(amplitudes):
@@ -211,8 +220,8 @@ def fit_front(time, out2, current, start):
     charge amplifier.
     """
     instants, fall, _ = falls(time, out2, start, start + WINDOW_AFTER)
-    drive = resample(time, current, instants)
-    if max(fall) <= 0:
+    drive = signal_current(time, current, instants, start)
+    if max(fall) <= -min(fall):
         raise FitError("out2 does not fall after the charge")
 
     def shape(point):
@@ -234,7 +243,7 @@ def fit_back(time2, out2, time3, out3, start):
     the out2 that it replays, after one charge."""
     _, fall2, _ = falls(time2, out2, start, start + WINDOW_AFTER)
     _, fall3, _ = falls(time3, out3, start, start + WINDOW_AFTER)
-    if max(fall3) <= 0:
+    if max(fall3) <= -min(fall3):
         raise FitError("out3 does not fall after the charge")
 
     def shape(point):
@@ -305,7 +314,7 @@ def fit_int_nonlinearity(time, out2, current, found, front):
     linear front response over the whole charge train."""
     start = found[0][0]
     instants, fall, _ = falls(time, out2, start, time[-1] - STEP)
-    drive = resample(time, current, instants)
+    drive = signal_current(time, current, instants, start)
     linear = front_response(drive, front["tau_csa"], front["tau_amp"], front["tau_i"],
                             front["transresistance"])
     c1, c2 = quadratic_through_origin(peak_falls(instants, linear, found), peak_falls(instants, fall, found))
