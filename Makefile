@@ -174,9 +174,10 @@ model-records: all
 	  if [ $$status -eq 0 ] && [ -s $$log ]; then cat $$log >> $(RECORD_DOC); \
 	  else { echo "FAILED with exit status $$status:"; tail -n 20 $(RECORD_OUT).log; } >> $(RECORD_DOC); exit 1; fi
 
-# The model bench at every corner, outside CI. Its figures go to
-# doc/model_corners.txt with the command and commit that made them, and so
-# does a failed run.
+# The model bench at every corner, outside CI. Its figures and the verdict
+# of each row go to doc/model_corners.txt with the command and commit that
+# made them. A missed row is recorded and the next corner runs, while a run
+# that prints no figures stops the target.
 CORNERS_OUT := $(BUILD)/model_corners
 CORNERS_DOC := doc/model_corners.txt
 CORNERS_CMD  = $(SIGNOFF) sim signoff/mudex.toml model --corner $$corner --out $(CORNERS_OUT)/$$corner -j 1
@@ -192,7 +193,8 @@ model-corners: all
 	  $(CORNERS_CMD) > $(CORNERS_OUT)/$$corner.log 2>&1; status=$$?; \
 	  log=$(CORNERS_OUT)/$$corner/spec/model/$$corner/command.log; \
 	  { echo; echo "Corner $$corner"; echo; } >> $(CORNERS_DOC); \
-	  if [ $$status -eq 0 ] && [ -s $$log ]; then grep ' = ' $$log >> $(CORNERS_DOC); \
+	  if [ -s $$log ] && grep -q '^agree_pct = ' $$log; then \
+	    grep ' = ' $$log >> $(CORNERS_DOC); grep '^row ' $(CORNERS_OUT)/$$corner.log >> $(CORNERS_DOC); \
 	  else { echo "FAILED with exit status $$status:"; tail -n 20 $(CORNERS_OUT)/$$corner.log; } >> $(CORNERS_DOC); exit 1; fi; \
 	done
 

@@ -378,7 +378,7 @@ def fit(code, rc_factor, stages, levels):
     `stages` holds front, back and follower as their fits return them, the
     quadratic term of out2 and the levels of out2 at both leakages. `levels`
     holds the baseline of out at 10 pA, the reset drops, the bias start, the
-    floor, the sleep level and the recovery (offset, decay).
+    floor, the sleep and hold levels and the recovery (offset, decay).
     """
     tap = tap_sum(code)
     if not rc_factor > 0:
@@ -416,7 +416,7 @@ def fit(code, rc_factor, stages, levels):
         "BASELINE_V": levels["baseline_low"] + output_fall(fall3, follower),
         "FLOOR_V": levels["floor_v"],
         "SLEEP_V": levels["sleep_v"],
-        "HOLD_V": levels["floor_v"],
+        "HOLD_V": levels["hold_v"],
         "RECOVERY_MV": 1e3 * offset,
         "RECOVERY_US": 1e6 * decay,
         "BIAS_START_US": levels["bias_start_us"],

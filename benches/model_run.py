@@ -12,10 +12,11 @@ the core (with the bias block) answers pixel charges at 10 pA and 2 nA, the
 shaper and buffer replay its out2, the bias block starts from its enable, the
 shaper's swing is swept and the channel sleeps. Each stage of the model is
 fitted to the run that holds it. One whole-channel run, woken by the
-sequencer, takes 4 fC from the pixel's current source at 10 pA. The model is
-driven by the same stimulus and compared with it on peak, peak time, tail,
-and the output asleep and during hold. The noise deck gives the ENC of the
-corner for the model's noise.
+sequencer, takes 4 fC from the pixel's current source at 10 pA, and gives
+the level during hold and the baseline's recovery ahead of its charge. The
+model is driven by the same stimulus and compared with it on peak, peak
+time, tail, and the output asleep and during hold. The noise deck gives the
+ENC of the corner for the model's noise.
 """
 
 import os
@@ -107,7 +108,11 @@ def fit_corner(corner):
         "out2_high": measure.mean_over(high_time, high_out2, high_found[0][0] - measure.BASELINE_WINDOW,
                                        high_found[0][0]),
     }
-    channel_time, channel_out, channel_found, _, released = channel
+    channel_time, channel_out, channel_found, enabled, released = channel
+    # The bias start leaves the shaper at either rail or still swinging when
+    # hold opens, a large-signal state that no block run reproduces, so the
+    # hold level is read from the wake of the whole-channel run.
+    _, hold_window = model_fit.level_windows(enabled, released)
     levels = {
         "baseline_low": baseline_low,
         "reset_low_mv": log_value(folder, "front", "reset_low_mv"),
@@ -115,6 +120,7 @@ def fit_corner(corner):
         "bias_start_us": log_value(folder, "bias", "bias_start_us"),
         "floor_v": log_value(folder, "swing", "floor_v"),
         "sleep_v": log_value(folder, "levels", "sleep_v"),
+        "hold_v": measure.mean_over(channel_time, channel_out, *hold_window),
         "recovery": model_fit.fit_recovery(channel_time, channel_out, released, channel_found[0][0],
                                            baseline_low, back, follower),
     }

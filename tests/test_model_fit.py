@@ -168,7 +168,7 @@ def stages(front=FRONT, shift=23e6 * 1.99e-9):
 
 def levels(**changes):
     found = {"baseline_low": 1.30, "reset_low_mv": 80.0, "reset_high_mv": 290.0, "bias_start_us": 0.7,
-             "floor_v": 0.56, "sleep_v": 0.38, "recovery": (-1e-3, 20e-6)}
+             "floor_v": 0.56, "sleep_v": 0.38, "hold_v": 1.64, "recovery": (-1e-3, 20e-6)}
     found.update(changes)
     return found
 
@@ -180,7 +180,7 @@ def test_fit_of_known_stages():
     assert parameters["CI_FF"] == pytest.approx(1.05e-6 / (23e6 / 20) * 1e15)
     assert parameters["TAU_S_US"] == pytest.approx(1.1)
     assert parameters["SK_GAIN"] == pytest.approx(3.3)
-    assert parameters["HOLD_V"] == parameters["FLOOR_V"] == 0.56
+    assert (parameters["FLOOR_V"], parameters["SLEEP_V"], parameters["HOLD_V"]) == (0.56, 0.38, 1.64)
     assert parameters["RECOVERY_MV"] == pytest.approx(-1.0)
     # 10 pA through N Ri, K and the follower on top of the baseline at 10 pA
     assert parameters["BASELINE_V"] == pytest.approx(1.30 + 0.96 * 3.3 * 23e6 * 10e-12)
