@@ -591,9 +591,10 @@ def read_model_wave(path):
 # -----------------------------------------------------------------------------
 
 WAKE_NS = 1000.0
-# Hit charges after ready, 12 us apart, and the one charge of the agreement
+# Hit charges 12 us apart, once the baseline has recovered from the wake as
+# the channel's static benches find it, and the one charge of the agreement
 HIT_CHARGES_FC = [0.2, 0.5, 1, 2, 4, 6, 8]
-HIT_START_NS = 45000.0
+HIT_START_NS = 200000.0
 SPACING_NS = 12000.0
 AGREEMENT_FC = 4.0
 AGREEMENT_NS = 45000.0
@@ -635,8 +636,8 @@ def model_figures(vvp, folder):
     figures += hit_figures(time, out, charges)
 
     # 4 fC at 10 pA, the leakage up to 2 nA, and 4 fC once Mf carries it
-    charges = [(45000.0, 4.0), (200000.0, 4.0)]
-    points = stimulus(LEAK_LOW, charges, steps=[(60000.0, LEAK_HIGH)])
+    charges = [(HIT_START_NS, 4.0), (HIT_START_NS + 200000.0, 4.0)]
+    points = stimulus(LEAK_LOW, charges, steps=[(HIT_START_NS + 15000.0, LEAK_HIGH)])
     time, out, _, _ = run_model(vvp, points, folder, "model_leak")
     (_, low, _, base_low), (_, high, _, base_high) = pulse_train(time, out, found_charges(charges))
     figures.append(("baseline_shift_mv", 1e3 * abs(base_high - base_low)))

@@ -46,8 +46,9 @@ LEAK_CHARGE_FC = 4.0
 # -----------------------------------------------------------------------------
 
 def model_linearity(vvp, folder, charges):
-    """Amplitude (V) of each charge after the wake at 10 pA."""
-    starts = [(45000.0 + SPACING_NS * index, fc) for index, fc in enumerate(charges)]
+    """Amplitude (V) of each charge at 10 pA, once the baseline has
+    recovered from the wake, as on the static channel."""
+    starts = [(model_fit.HIT_START_NS + SPACING_NS * index, fc) for index, fc in enumerate(charges)]
     time, out, _, _ = model_fit.run_model(vvp, model_fit.stimulus(model_fit.LEAK_LOW, starts),
                                           folder, "record_linearity")
     return [amplitude for _, amplitude, _, _ in
