@@ -6,32 +6,32 @@
 
 module mudex #(
     // Fitted at tt by the model bench (MUDEX real-number model, section 3)
-    parameter real RC_FACTOR       = 1.01425,  // replica RC over its typical value
-    parameter real TAU_CSA_NS      = 31.0,     // charge amplifier rise
-    parameter real RESET_LOW_MV    = 78.22,    // out1 over in at 10 pA
-    parameter real RESET_HIGH_MV   = 292.7,    // out1 over in at 2 nA
-    parameter real COPY_ERROR      = 0.0013,   // copies' current over N times Mf's, less 1
-    parameter real TAU_AMP_NS      = 88.6,     // integrator amplifier rise
-    parameter real CI_FF           = 917.3,    // integrator capacitor
-    parameter real RI_MOHM         = 1.1545,   // integrator resistor at a tap sum of 1
-    parameter real INT_NONLINEAR   = 0.0,      // quadratic term at out2, per volt
-    parameter real SK_GAIN         = 3.3397,   // Sallen-Key gain K
-    parameter real TAU_S_US        = 1.0871,   // Sallen-Key time constant at a tap sum of 1
-    parameter real SK_DAMPING      = 0.9497,   // Sallen-Key damping factor
-    parameter real TAU_OUT_NS      = 197.7,    // shaper output filter
-    parameter real FOLLOWER_GAIN   = 0.9610,   // out over out3, small signal
-    parameter real FOLLOWER_NONLIN = -0.0061,  // quadratic term of the follower, per volt
-    parameter real TAU_FOLLOWER_NS = 10.0,     // follower into 2 pF
-    parameter real BASELINE_V      = 1.2978,   // output at zero leakage
-    parameter real FLOOR_V         = 0.5647,   // lowest output
-    parameter real SLEEP_V         = 0.3805,   // output asleep
-    parameter real HOLD_V          = 0.5647,   // output in the wake while hold is closed
-    parameter real RECOVERY_MV     = -5.0,     // out2 offset at the release of hold
-    parameter real RECOVERY_US     = 20.0,     // its decay
-    parameter real BIAS_START_US   = 0.727,    // bias_en to reference currents within 1%
-    parameter real ENC_E           = 0.0,      // noise charge on each pulse, electrons rms
+    parameter real RC_FACTOR       = 1.01425,   // replica RC over its typical value
+    parameter real TAU_CSA_NS      = 31.03,     // charge amplifier rise
+    parameter real RESET_LOW_MV    = 78.22,     // out1 over in at 10 pA
+    parameter real RESET_HIGH_MV   = 292.7,     // out1 over in at 2 nA
+    parameter real COPY_ERROR      = 0.00132,   // copies' current over N times Mf's, less 1
+    parameter real TAU_AMP_NS      = 88.6,      // integrator amplifier rise
+    parameter real CI_FF           = 917.5,     // integrator capacitor
+    parameter real RI_MOHM         = 1.1546,    // integrator resistor at a tap sum of 1
+    parameter real INT_NONLINEAR   = 0.00298,   // quadratic term at out2, per volt
+    parameter real SK_GAIN         = 3.3396,    // Sallen-Key gain K
+    parameter real TAU_S_US        = 1.0873,    // Sallen-Key time constant at a tap sum of 1
+    parameter real SK_DAMPING      = 0.9495,    // Sallen-Key damping factor
+    parameter real TAU_OUT_NS      = 197.5,     // shaper output filter
+    parameter real FOLLOWER_GAIN   = 0.9611,    // out over out3, small signal
+    parameter real FOLLOWER_NONLIN = -0.00102,  // quadratic term of the follower, per volt
+    parameter real TAU_FOLLOWER_NS = 14.67,     // follower into 2 pF
+    parameter real BASELINE_V      = 1.2983,    // output at zero leakage
+    parameter real FLOOR_V         = 0.5647,    // lowest output
+    parameter real SLEEP_V         = 0.3805,    // output asleep
+    parameter real HOLD_V          = 0.5652,    // output in the wake while hold is closed
+    parameter real RECOVERY_MV     = 4.725,     // out2 offset at the release of hold
+    parameter real RECOVERY_US     = 17.23,     // its decay
+    parameter real BIAS_START_US   = 0.7267,    // bias_en to reference currents within 1%
+    parameter real ENC_E           = 0.0,       // noise charge on each pulse, electrons rms
     parameter int  SEED            = 1,
-    parameter real STEP_NS         = 10.0      // integration step
+    parameter real STEP_NS         = 10.0       // integration step
 ) (
     input  real  in,     // current drawn out of the input node, A (leakage plus signal)
     output real  out,    // output voltage, V
