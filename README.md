@@ -174,6 +174,7 @@ Other targets are the following.
 | `make picture` | Writes doc/core_layout.png from the layout (needs the KLayout module of $PYTHON_EXE) |
 | `make crossings` | Runs the shortest benches at the crossings of the ranges (doc/crossings.rst), outside CI |
 | `make model-records` | Sweeps the real-number model over charge, leakage and wake with transistor points (doc/model_records_tt.txt), outside CI |
+| `make model-corners` | Runs the model bench at all five corners and records its fit and its figures against the transistors (doc/model_corners.txt), outside CI |
 | `make op` | Operating point of every block at every corner, recorded in doc/op_points.txt |
 | `make flow` | Runs the sequencer through the kit's stock OpenROAD flow (doc/flow.rst), as the bench flow of signoff/mudex.toml does in CI |
 | `make gating` | Runs the kit-cell sequencer through its whole wake to measure its current once ready has stopped its clock (records/records.toml), outside CI |
@@ -192,7 +193,7 @@ The following documents describe the design.
 | doc/flow.rst | The sequencer through the stock OpenROAD flow: corners, derate, floorplan, figures |
 | doc/noise.rst | Noise paths and the share of each source |
 | doc/crossings.rst | Figures at the crossings of the ranges |
-| doc/model.rst | Real-number model: equations, parameters, fit and agreement |
+| doc/model.rst | Real-number model: stages and their equations, the block run behind each figure, agreement |
 | doc/design_review.rst | Cases from the reviews, with their fixes and runs |
 | doc/failures.rst | Design failures met, each with its cause and fix |
 | doc/operating_points.rst | Operating points of every block |
