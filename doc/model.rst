@@ -381,13 +381,13 @@ The model bench compiles the model with the fit and drives it with the
 stimulus of the whole-channel run: a wake at 1 us and 4 fC from the pixel's
 current source at 45 us, at 10 pA. Both pulses are read the same way. The
 peak is the lowest output after the charge against the mean over 0.5 us
-before it, and agree_pct is |model peak / channel peak - 1| x 100. The peak
-instant is the vertex of a least-squares parabola through the samples within
-0.1 us of the lowest, taken from the start of the charge. The tail is the
-fall 1, 3 and 6 us after each pulse's own peak instant, as a share of its
-peak, and tail_pct is the largest of the three differences. The sleep level
-is the mean output over the 0.45 us before en rises, and the hold level the
-mean over the last 1.4 us before hold opens.
+before it, and agree_pct is the magnitude of (model peak / channel peak -
+1) x 100. The peak instant is the vertex of a least-squares parabola through
+the samples within 0.1 us of the lowest, taken from the start of the charge.
+The tail is the fall 1, 3 and 6 us after each pulse's own peak instant, as a
+share of its peak, and tail_pct is the largest of the three differences.
+The sleep level is the mean output over the 0.45 us before en rises, and
+the hold level the mean over the last 1.4 us before hold opens.
 
 The model meets every row at every corner. The figures below were made by
 ``make model-corners`` at commit 3e961f9, which runs ``signoff sim
@@ -395,7 +395,7 @@ signoff/mudex.toml model --corner C --out build/model_corners/C -j 1`` at
 each corner C and records what it prints in doc/model_corners.txt. The
 limits are at most 3% (model, every corner), 0.05 us (model_peak_time),
 1% (model_tail), and 10 mV (model_sleep and model_hold), the last four
-judged at tt and ss_hot.
+judged at tt and ss_hot. The figures at each corner are the following.
 
 .. list-table::
    :header-rows: 1
@@ -530,7 +530,8 @@ measure the channel: gain, peaking time and INL of 0.2 to 8 fC after the
 wake at 10 pA, the baseline shift and gain change from 10 pA to 2 nA, and
 the wake-up time at 2 nA with 4 fC every 10 us. The specification's limits
 apply to them as to the channel (gain 16 to 24 mV/fC, peaking 1.5 to 2.5 us,
-INL at most 1%, baseline shift at most 200 mV, wake-up at most 50 us).
+INL at most 1%, baseline shift at most 200 mV, wake-up at most 50 us). The
+figures, made in the same runs, are the following.
 
 .. list-table::
    :header-rows: 1
