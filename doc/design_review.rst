@@ -480,9 +480,18 @@ at charges it was not fitted on, wakes interrupted by en and rst_n, and a
        off by up to 5% of the peak 3 to 4 us after it, and asleep it reads
        0 V where the channel reads 0.38 V
      - moderate
-     - open. The model is to be written as the circuit's stages, each from
-       its block run
-     - not run
+     - the model is written as the channel's stages (charge amplifier, reset
+       device and pole-zero copies, integrator, Sallen-Key stage with the
+       shaper's output filter, follower), each fitted to its own block run
+       in the model bench. It reads the channel's level asleep, and during
+       hold the level of the whole-channel run, which no block run predicts
+       because the bias start drives the shaper to a rail. It adds the
+       corner's ENC as seeded noise when asked
+     - model at every corner in CI with the rows model_peak_time,
+       model_tail, model_sleep and model_hold; make model-corners at commit
+       3e961f9 gives at most 0.014 us, 0.71% and 0.21 mV
+       (doc/model_corners.txt); tests/test_model_run.py checks the noise's
+       spread against ENC_E with a fixed seed
    * - X6
      - The gain is 16.68 mV/fC at ss_hot against 16, 4% inside the limit,
        from the MIM's absolute value through N Cf / Ci

@@ -398,3 +398,22 @@ taken from a run with the diodes drawn but unconnected, since placing them
 moved later gates and raised their ratios by up to 6%. ``make antenna`` now
 finds no violation, the core keeps its 596 by 244 um, and the function
 bench at tt reads 79.47 mV against 79.55 mV before.
+
+10.2 Hold level that no block run gives
+---------------------------------------
+The stage model first took its level during hold from a short wake of the
+channel with static controls, which read 1.80 V at tt, while the channel
+woken by its sequencer reads 0.565 V there (1.57 V and 1.64 V at ff_hot).
+The bias start drives the shaper to a rail while hold is closed, and which
+rail, and how far it has come back when hold opens, follows the path of the
+wake. HOLD_V is now the mean of the whole-channel run over the last 1.4 us
+of hold, and the model's limits (doc/model.rst, section 7) say that the row
+model_hold checks where the model enters and leaves that level.
+
+10.3 Baseline still recovering at the comparison charge
+-------------------------------------------------------
+With static stages alone the model's tail 6 us after the peak was off by
+1.38 points at tt. At 45 us, 44 us after en, out2 still lies 1.1 mV below
+its static level while vref has settled, so out sits 2.9 mV low and rises
+during the pulse. An out2 recovery term, fitted to the channel's baseline
+ahead of the charge, brings the difference to 0.11 points.

@@ -394,8 +394,8 @@ The model meets every row at every corner. The figures below were made by
 signoff/mudex.toml model --corner C --out build/model_corners/C -j 1`` at
 each corner C and records what it prints in doc/model_corners.txt. The
 limits are at most 3% (model, every corner), 0.05 us (model_peak_time),
-1% (model_tail), and 10 mV (model_sleep and model_hold), the last four
-judged at tt and ss_hot. The figures at each corner are the following.
+1% (model_tail), and 10 mV (model_sleep and model_hold), each judged at
+every corner in CI. The figures at each corner are the following.
 
 .. list-table::
    :header-rows: 1
