@@ -128,6 +128,14 @@ set ports {
 proc iu {value} { return [expr {int(round($value * 200.0))}] }
 proc snapped {value} { return [expr {round($value * 200.0) / 200.0}] }
 
+# box of the device just placed, in um, and its centre on the grid
+proc placed {} {
+    lassign [box values] x1 y1 x2 y2
+    set x1 [expr {$x1 / 200.0}]; set y1 [expr {$y1 / 200.0}]
+    set x2 [expr {$x2 / 200.0}]; set y2 [expr {$y2 / 200.0}]
+    return [list $x1 $y1 $x2 $y2 [snapped [expr {($x1 + $x2) / 2.0}]] [snapped [expr {($y1 + $y2) / 2.0}]]]
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
     paint $layer
@@ -218,12 +226,7 @@ proc fet {instance model width length fingers columns gates body x y {straps 0}}
     box values [iu [expr {$x + $left + 0.265}]] [iu [expr {$y + 0.265}]] \
         [iu [expr {$x + $left + 0.265}]] [iu [expr {$y + 0.265}]]
     magic::gencell sky130::sky130_fd_pr__$model $instance w $finger l $length nf $fingers
-    set bbox [box values]
-    foreach {bx1 by1 bx2 by2} $bbox {}
-    set bx1 [expr {$bx1 / 200.0}]; set by1 [expr {$by1 / 200.0}]
-    set bx2 [expr {$bx2 / 200.0}]; set by2 [expr {$by2 / 200.0}]
-    set cx [snapped [expr {($bx1 + $bx2) / 2.0}]]
-    set cy [snapped [expr {($by1 + $by2) / 2.0}]]
+    lassign [placed] bx1 by1 bx2 by2 cx cy
     set pitch [expr {$length + 0.29}]
     set half [expr {$finger / 2.0}]
 
@@ -418,11 +421,7 @@ proc resistor {name instance a b body x y} {
     if {$pieces == 1} { set x [expr {$x + 0.8}] }
     box values [iu [expr {$x + 0.265}]] [iu [expr {$y + 0.265}]] [iu [expr {$x + 0.265}]] [iu [expr {$y + 0.265}]]
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $instance l $piece nx $pieces
-    foreach {bx1 by1 bx2 by2} [box values] {}
-    set bx1 [expr {$bx1 / 200.0}]; set by1 [expr {$by1 / 200.0}]
-    set bx2 [expr {$bx2 / 200.0}]; set by2 [expr {$by2 / 200.0}]
-    set cx [snapped [expr {($bx1 + $bx2) / 2.0}]]
-    set cy [snapped [expr {($by1 + $by2) / 2.0}]]
+    lassign [placed] bx1 by1 bx2 by2 cx cy
     set end [snapped [expr {$piece / 2.0 + 1.0}]]
     set terms {}
     for {set i 0} {$i < $pieces - 1} {incr i} {
@@ -581,11 +580,7 @@ proc antenna_diode {instance net body x y} {
     if {2600 + 400 * $size * $size < 1.25 * $ratio} { error "$instance: $size um is too small for ratio $ratio" }
     box values [iu [expr {$x + 0.265}]] [iu [expr {$y + 0.265}]] [iu [expr {$x + 0.265}]] [iu [expr {$y + 0.265}]]
     magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 $instance w $size l $size
-    foreach {bx1 by1 bx2 by2} [box values] {}
-    set bx1 [expr {$bx1 / 200.0}]; set by1 [expr {$by1 / 200.0}]
-    set bx2 [expr {$bx2 / 200.0}]; set by2 [expr {$by2 / 200.0}]
-    set cx [snapped [expr {($bx1 + $bx2) / 2.0}]]
-    set cy [snapped [expr {($by1 + $by2) / 2.0}]]
+    lassign [placed] bx1 by1 bx2 by2 cx cy
 
     # cathode from the kit's metal 1, ring tied on its right side
     via1_at $cx $cy
