@@ -281,22 +281,16 @@ module mudex #(
         dt       = STEP_NS * 1e-9;
         csa_pole = 1.0 - $exp(-STEP_NS / TAU_CSA_NS);
 
-        if (!biased) begin
+        if (!biased || hold) begin
+            // Asleep the output reads SLEEP_V. Once biased, the hold switch
+            // keeps out1 at in and the Sallen-Key output sits at its rail, so
+            // the output reads HOLD_V until the release.
             csa_current = 0.0;
             drop        = 0.0;
             i_reset     = 0.0;
             settle(0, held_fall);
             was_held    = 1'b1;
-            out         = SLEEP_V;
-        end else if (hold) begin
-            // The hold switch keeps out1 at in and the Sallen-Key output sits
-            // at its rail, so the output reads HOLD_V until the release.
-            csa_current = 0.0;
-            drop        = 0.0;
-            i_reset     = 0.0;
-            settle(0, held_fall);
-            was_held    = 1'b1;
-            out         = HOLD_V;
+            out         = biased ? HOLD_V : SLEEP_V;
         end else begin
             if (was_held) begin
                 set_taps();
