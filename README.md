@@ -77,26 +77,29 @@ its reason, and so does every part not built yet.
 
 Each figure below is the worst over the five corners (and over the mismatch
 samples where a row has them), as the CI run of `signoff run
-signoff/mudex.toml` at commit 4f2f421 printed it. `signoff run signoff/mudex.toml` ends SIGNOFF PASS.
+signoff/mudex.toml` at commit 9c13111 printed it. `signoff run
+signoff/mudex.toml` ends SIGNOFF PASS. The model rows come from the model,
+and every other row from the extracted core with the other blocks on their
+schematic.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt: whole channel woken by its sequencer, peak for 4 fC through Ct | 64 to 96 mV | 79.6 mV | tt | met |
-| function: the same at every corner | 64 to 96 mV | 78.0 (78.0 to 79.9) mV | ss_hot | met |
-| gain: best-fit slope from 0.2 to 8 fC | 16 to 24 mV/fC | 16.68 (16.68 to 21.84) mV/fC | ss_hot, 10 pA | met |
+| function_tt: whole channel woken by its sequencer, peak for 4 fC through Ct | 64 to 96 mV | 79.5 mV | tt | met |
+| function: the same at every corner | 64 to 96 mV | 78.0 (78.0 to 80.0) mV | ss_hot | met |
+| gain: best-fit slope from 0.2 to 8 fC | 16 to 24 mV/fC | 16.68 (16.68 to 21.85) mV/fC | ss_hot, 10 pA | met |
 | peaking: 5% to peak, tuned | 1.5 to 2.5 us | 2.12 (1.98 to 2.12) us | ss_cold, 10 pA | met |
 | inl: 0.2 to 8 fC | at most 1% | 0.09% | ff_hot, 10 pA | met (stretch 0.3% met) |
 | enc: 5 pF, 10 pA, .noise estimate | at most 200 e | 149.3 (118.6 to 149.3) e | ss_hot | met (stretch 120 e missed) |
-| leak_gain: 10 pA to 2 nA, 10 mismatch samples | at most 5% | 1.06% | ff_cold | met |
+| leak_gain: 10 pA to 2 nA, 10 mismatch samples | at most 5% | 1.07% | ff_cold | met |
 | leak_baseline: 10 pA to 2 nA | at most 200 mV | 168.1 mV | ff_cold | met |
 | wake: enable to settled, 2 nA | at most 50 us | 40.3 us | every corner, set by ready | met |
 | power: active | at most 1.7 mW | 1.30 mW | tt | met |
 | sleep: supply current asleep at 70 C | at most 2 uA | 0.78 uA | ff_hot | met |
-| stability_csa: 5 pF, hold open at 10 pA and 2 nA, hold closed | at least 60 deg | 114.3 deg | ss_hot | met |
-| stability_integrator | at least 60 deg | 105.6 deg | ss_hot | met |
+| stability_csa: 5 pF, hold open at 10 pA and 2 nA, hold closed | at least 60 deg | 114.2 deg | ss_hot | met |
+| stability_integrator | at least 60 deg | 105.5 deg | ss_hot | met |
 | stability_shaper | at least 60 deg | 80.7 deg | ss_cold | met |
 | startup: enable, 1 us and 100 us supply ramps, to 1% of final | at most 10 us | 1.69 us | ss_hot | met |
-| model: model against transistors, peak at 4 fC from the pixel source | at most 3% | 0.76% | ss_cold | met (model) |
+| model: model against transistors, peak at 4 fC from the pixel source | at most 3% | 0.94% | ss_hot | met (model) |
 | logic_bench: failed checks of the sequencer's bench around the model | 0 | 0 | tt | met |
 | logic_reset: unknown outputs after reset, Icarus | 0 | 0 | tt | met |
 | setup_slack: stock OpenROAD flow, slow and fast, 5% derate | at least 0 ns | 5.99 ns | flow | met |
@@ -110,40 +113,61 @@ The project adds rows of its own, all met in the same run.
 | stability_reference: shaper reference buffer | at least 60 deg | 69.4 deg | ff_hot |
 | stability_vgf: bias vgf buffer | at least 60 deg | 91.7 deg | ss_hot |
 | leak_settled: share of 2 nA that Mf carries when the charge arrives | at least 99% | 99.20% | ss_hot |
-| leak_baseline_mismatch: 10 samples at every corner | at most 200 mV | 177.2 mV | ff_cold |
-| wake_drift_baseline: after ready, 5 samples at every corner | at most 10 mV | 4.3 mV | tt |
-| wake_drift_gain: after ready, 5 samples at every corner | at most 2% | 0.82% | ff_cold |
+| leak_baseline_mismatch: 10 samples at every corner | at most 200 mV | 177.8 mV | ff_cold |
+| wake_drift_baseline: after ready, 5 samples at every corner | at most 10 mV | 4.5 mV | tt |
+| wake_drift_gain: after ready, 5 samples at every corner | at most 2% | 0.84% | ff_cold |
 | wake_ready: ready before the channel has settled | at most 0 us | 0 us | every corner |
 | tuning_residual: replica RC at the tuned code, 5 samples at every corner | at most 5% | 3.33% | ss_hot |
-| model_gain: the model's own gain at tt, for the planted model fault | 16 to 24 mV/fC | 18.92 mV/fC | tt |
+| model_gain: the model's own gain at tt, for the planted model fault | 16 to 24 mV/fC | 19.01 mV/fC | tt |
+| model_peak_time: model against transistors, peak instant after 4 fC | at most 0.05 us | 0.014 us | ss_hot |
+| model_tail: model against transistors, 1, 3 and 6 us after the peak | at most 1% of the peak | 0.71% | ss_cold |
+| model_sleep: model against transistors, output asleep | at most 10 mV | 0.012 mV | ff_cold |
+| model_hold: model against transistors, output while hold is closed | at most 10 mV | 0.000 mV | every corner |
 
-signoff/pending holds one item, which no locked row judges: at the crossing
-of slow transistors, 1.71 V, -20 C and fast passives the tuning residual is
-6.5% against the project's own 5%, with the peaking time inside its window.
-Three code grids were run, and a 3-bit code cannot cover that range within
-5% without costing the baseline its 10% margin (doc/tuning.rst, section 5).
+The model takes its level during hold from the same whole-channel run that
+model_hold compares it with, because no block run gives that level
+(doc/model.rst, section 7), so that row checks only where the model enters
+and leaves it.
+
+signoff/pending lists what is open. The stretch row enc_stretch is missed at
+four of five corners (149.3 e at ss_hot against 120 e) and gates nothing. At
+the crossing of slow transistors, 1.71 V, -20 C and fast passives the tuning
+residual is 6.5% against the project's own 5%, with the peaking time inside
+its window, and three code grids show that a 3-bit code cannot cover that
+range within 5% without costing the baseline its 10% margin
+(doc/tuning.rst, section 5). The supply rejection of the input stage, the
+power-up from a switched supply and the blocks drawn beside the core are not
+built yet. Antenna rules are checked by the project's own `make antenna`,
+under a row whose reason starts with 'tool:', because signoff checks none on
+a drawn analog block.
 
 The drawn core passes its own configuration in the same CI run: `signoff run
 signoff/core.toml` ends SIGNOFF PASS, with zero DRC errors in the kit's
 KLayout deck and Magic's full rules, an LVS match, and a phase margin of the
 charge amplifier on the extracted core alone with 5 pF at its input of
-114.4 deg (ss_hot) against at least 60 deg. The core measures 596 by 244 um,
-and its extraction holds 5.46 pF of wiring capacitance.
+114.3 deg (ss_hot) against at least 60 deg. The core measures 596 by 244 um,
+and its extraction holds 5.51 pF of wiring capacitance. In the same run
+`make antenna` finds no antenna violation in the core's GDS.
 
-The four planted faults are caught in that run: the tuning comparator on the
-wrong divider tap fails tuning_residual, the Sallen-Key divider's bottom leg
-at two thirds raises the model's gain to 32.35 mV/fC (model_gain), ready one
-cycle early fails 190 checks of the logic bench, and a pole-zero copy's drain
-on the charge input fails the core's LVS.
+The four planted faults of the configurations are caught in that run: the
+tuning comparator on the wrong divider tap fails tuning_residual (43.0%), the
+Sallen-Key divider's bottom leg at two thirds raises the model's gain to
+32.62 mV/fC (model_gain), ready one cycle early fails 190 checks of the logic
+bench, and a pole-zero copy's drain on the charge input fails the core's LVS.
+A unit test drops the antenna diode of the integrator's sleep switch on a
+copy of the layout script and sees `make antenna` fail on that gate.
 
-The whole of CI (`bash .ci/run` on a clean clone with 8 cores) took 18.6
-minutes of wall time and 128 minutes of user CPU time at commit 4f2f421, and
-21.9 and 153 minutes at commit b2c748a, which gave the same figures and
-catches the tuning fault by its residual (43%) rather than by a run that
-gives no value. The last run, at commit 732885f, took 23.1 and 159 minutes
-with the same figures. The user CPU time of the same work rose from 128 to
-159 minutes between these runs, within 21 minutes of the 180 that CI allows. The crossings of the ranges,
-outside CI, are in doc/crossings.rst.
+The whole of CI (`bash .ci/run` on a clean clone with 8 cores, CI=true and an
+empty HOME) took 14.6 minutes of wall time and 81 minutes of user CPU time at
+commit 9c13111. The last run before the leak bench was shortened, at commit
+732885f, took 23.1 and 159 minutes. Most of the saving is the leak bench,
+which now starts from the operating point at its tuned code. Its 55 runs
+(`signoff sim signoff/mudex.toml leak -j 8`, on an otherwise idle machine)
+took 43.2 minutes of user CPU time at commit a86e5c6 and 8.8 minutes at
+commit 9c13111, with the same worst samples: 1.06 against 1.07% for the gain
+change and 177.2 against 177.8 mV for the baseline shift, between which the
+core also gained its antenna diodes. The crossings of the ranges, outside
+CI, are in doc/crossings.rst.
 
 ## 4. Use
 
