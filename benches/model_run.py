@@ -36,8 +36,8 @@ SWING_DECK = "benches/model/swing.sp"
 LEVELS_DECK = "benches/model/levels.sp"
 CHANNEL_DECK = "benches/model/channel.sp"
 NOISE_DECK = "benches/noise.sp"
-# End of each front run, for the shaper's replay
-FRONT_STOP = {"low": "89u", "high": "17u"}
+# End of the front run at 10 pA, for the shaper's replay
+REPLAY_STOP = "89u"
 
 
 def log_value(folder, run, name):
@@ -45,20 +45,25 @@ def log_value(folder, run, name):
     return measure.printed_value(os.path.join(folder, f"{run}.log"), name)
 
 
-def replay(corner, code, level):
-    """Front run at one leakage (time, out2, input current, charges) and the
-    shaper and buffer run on its out2 (time, out, out3)."""
-    folder = corner.folder
+def front_wave(folder, level):
+    """Time, out2, input current and charges of the front run at one leakage."""
     time, (out2, charge) = measure.read_wrdata(os.path.join(folder, f"front_{level}.txt"), 2)
+    current = [measure.PIXEL_SIEMENS * value for value in charge]
+    found = measure.pulses(time, charge, measure.PIXEL_SIEMENS)
+    return time, out2, current, found
+
+
+def replay(corner, code, time, out2):
+    """Shaper and buffer run on the front run's out2 at 10 pA (time, out,
+    out3)."""
+    folder = corner.folder
     with open(os.path.join(folder, "out2.txt"), "w") as handle:
         for when, value in zip(time, out2):
             handle.write(f"{when:.9e} {value:.9e}\n")
-    corner.run(BACK_DECK, f"back_{level}", {"code": code, "stop": FRONT_STOP[level]})
-    shutil.move(os.path.join(folder, "back.txt"), os.path.join(folder, f"back_{level}.txt"))
-    back_time, (out, out3) = measure.read_wrdata(os.path.join(folder, f"back_{level}.txt"), 2)
-    current = [measure.PIXEL_SIEMENS * value for value in charge]
-    found = measure.pulses(time, charge, measure.PIXEL_SIEMENS)
-    return (time, out2, current, found), (back_time, out, out3)
+    corner.run(BACK_DECK, "back_low", {"code": code, "stop": REPLAY_STOP})
+    shutil.move(os.path.join(folder, "back.txt"), os.path.join(folder, "back_low.txt"))
+    back_time, (out, out3) = measure.read_wrdata(os.path.join(folder, "back_low.txt"), 2)
+    return back_time, out, out3
 
 
 def read_channel(folder):
@@ -87,8 +92,9 @@ def fit_corner(corner):
 
     # block runs
     corner.run(FRONT_DECK, "front", {"code": code})
-    (time, out2, current, found), (back_time, out, out3) = replay(corner, code, "low")
-    (high_time, high_out2, _, high_found), _ = replay(corner, code, "high")
+    time, out2, current, found = front_wave(folder, "low")
+    high_time, high_out2, _, high_found = front_wave(folder, "high")
+    back_time, out, out3 = replay(corner, code, time, out2)
     corner.run(BIAS_DECK, "bias")
     corner.run(SWING_DECK, "swing", {"code": code})
     corner.run(LEVELS_DECK, "levels", {"code": code})

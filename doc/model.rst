@@ -191,7 +191,7 @@ with no arguments. The runs are the following.
      - charge amplifier, reset device, copies, integrator
    * - back
      - bias, shaper, buffer, 2 pF
-     - out2 of the front run replayed by an ideal source, at each leakage
+     - out2 of the front run at 10 pA replayed by an ideal source
      - Sallen-Key stage, output filter, follower, baseline
    * - bias
      - bias
