@@ -666,13 +666,6 @@ def agreement_run(vvp, folder, leak):
     return time, out
 
 
-def agreement_peak(vvp, folder, leak):
-    """Model peak (V) of 4 fC after the wake, as the channel run drives it."""
-    time, out = agreement_run(vvp, folder, leak)
-    _, amplitude, _, _ = pulse_train(time, out, found_charges([(AGREEMENT_NS, AGREEMENT_FC)]))[0]
-    return amplitude
-
-
 def write_parameters(parameters, path):
     """The fitted parameters as iverilog -P lines, for a user of the model."""
     with open(path, "w") as handle:
