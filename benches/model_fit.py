@@ -143,6 +143,19 @@ def nelder_mead(cost, start, scale=0.3, iterations=400):
     return points[best], values[best]
 
 
+def golden_minimum(cost, low, high, iterations):
+    """Minimum of a one-variable `cost` between `low` and `high` by golden
+    section."""
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(iterations):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if cost(left) < cost(right):
+            high = right
+        else:
+            low = left
+    return (low + high) / 2
+
+
 def scaled_residual(model, target):
     """Least-squares scale of `model` onto `target`, and the residual."""
     energy = sum(m * m for m in model)
@@ -281,16 +294,9 @@ def fit_follower(time, out3, out, start, stop):
         residual = sum((c1 * x + c2 * x * x - y) ** 2 for x, y in zip(tracked, fall))
         return c1, c2, residual
 
-    # golden section on log tau from 1 to 100 ns
-    low, high = math.log(1e-9), math.log(100e-9)
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(30):
-        left, right = high - ratio * (high - low), low + ratio * (high - low)
-        if solve(math.exp(left))[2] < solve(math.exp(right))[2]:
-            high = right
-        else:
-            low = left
-    tau = math.exp((low + high) / 2)
+    # log tau from 1 to 100 ns
+    tau = math.exp(golden_minimum(lambda log_tau: solve(math.exp(log_tau))[2],
+                                  math.log(1e-9), math.log(100e-9), 30))
     c1, c2, residual = solve(tau)
     if c1 <= 0:
         raise FitError(f"follower gain {c1} is not positive")
@@ -348,14 +354,7 @@ def fit_recovery(time, out, release, charge, baseline, back, follower):
     tries = [low + (high - low) * index / 60 for index in range(61)]
     best = min(tries, key=lambda value: solve(value)[1])
     low, high = max(low, best - (high - low) / 60), min(high, best + (high - low) / 60)
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(40):
-        left, right = high - ratio * (high - low), low + ratio * (high - low)
-        if solve(left)[1] < solve(right)[1]:
-            high = right
-        else:
-            low = left
-    log_tau = (low + high) / 2
+    log_tau = golden_minimum(lambda value: solve(value)[1], low, high, 40)
     return solve(log_tau)[0], math.exp(log_tau)
 
 
@@ -427,6 +426,12 @@ def fit(code, rc_factor, stages, levels):
 # Pulse shape
 # -----------------------------------------------------------------------------
 
+def determinant3(rows):
+    return (rows[0][0] * (rows[1][1] * rows[2][2] - rows[1][2] * rows[2][1])
+            - rows[0][1] * (rows[1][0] * rows[2][2] - rows[1][2] * rows[2][0])
+            + rows[0][2] * (rows[1][0] * rows[2][1] - rows[1][1] * rows[2][0]))
+
+
 def parabola_vertex(times, values):
     """Instant and value of the vertex of the least-squares parabola."""
     if len(times) < 3:
@@ -436,9 +441,7 @@ def parabola_vertex(times, values):
     sums = [sum(x ** k for x in xs) for k in range(5)]
     moments = [sum(x ** k * y for x, y in zip(xs, values)) for k in range(3)]
     matrix = [[sums[0], sums[1], sums[2]], [sums[1], sums[2], sums[3]], [sums[2], sums[3], sums[4]]]
-    determinant = (matrix[0][0] * (matrix[1][1] * matrix[2][2] - matrix[1][2] * matrix[2][1])
-                   - matrix[0][1] * (matrix[1][0] * matrix[2][2] - matrix[1][2] * matrix[2][0])
-                   + matrix[0][2] * (matrix[1][0] * matrix[2][1] - matrix[1][1] * matrix[2][0]))
+    determinant = determinant3(matrix)
     if determinant == 0:
         raise FitError("the points around the peak do not place a parabola")
 
@@ -446,9 +449,7 @@ def parabola_vertex(times, values):
         rows = [row[:] for row in matrix]
         for row, moment in zip(rows, moments):
             row[column] = moment
-        return (rows[0][0] * (rows[1][1] * rows[2][2] - rows[1][2] * rows[2][1])
-                - rows[0][1] * (rows[1][0] * rows[2][2] - rows[1][2] * rows[2][0])
-                + rows[0][2] * (rows[1][0] * rows[2][1] - rows[1][1] * rows[2][0]))
+        return determinant3(rows)
 
     c0, c1, c2 = (replaced(column) / determinant for column in range(3))
     if c2 <= 0:
