@@ -19,8 +19,8 @@ Cload      out 0 2p
 * -----------------------------------------------------------------------------
 
 * A fall of 13.33 mV through 50 ohm into Ct draws 4 fC out of the input, as
-* collected electrons do, at 45 us with a 5 ns edge.
-Vtest test_source 0 pwl(0 0 45u 0 45.005u -13.333m)
+* collected electrons do, at 50 us with a 5 ns edge, after ready.
+Vtest test_source 0 pwl(0 0 50u 0 50.005u -13.333m)
 Rtest test_source test 50
 
 * KLU factors the matrix faster than the default solver, with the same
@@ -30,14 +30,14 @@ Rtest test_source test 50
 
 .control
 save out test_source test ready en code0_i code1_i code2_i
-tran 5n 55u
+tran 5n 60u
 let test_drop = v(test) - v(test_source)
 wrdata wave.txt v(out) v(test_source) test_drop v(ready) v(en)
 
 * code found by the wake's tuning
-meas tran bit0 find v(code0_i) at=55u
-meas tran bit1 find v(code1_i) at=55u
-meas tran bit2 find v(code2_i) at=55u
+meas tran bit0 find v(code0_i) at=60u
+meas tran bit1 find v(code1_i) at=60u
+meas tran bit2 find v(code2_i) at=60u
 let code = (bit0 gt 0.9) + 2 * (bit1 gt 0.9) + 4 * (bit2 gt 0.9)
 echo "code = $&code"
 .endc

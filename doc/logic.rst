@@ -11,7 +11,7 @@ ready. When en rises, the gate's latch and two synchroniser flops bring the
 channel out of sleep, and bias_en rises with hold still asserted. The RC
 replica is released (tune) 21 cycles later and timed against the clock
 while hold is asserted, and its count is mapped to code[2:0]. Hold is
-released 120 cycles after bias_en, and ready rises 280 cycles after that.
+released 120 cycles after bias_en, and ready rises 330 cycles after that.
 The edge that raises ready is the last one, so the clock stays stopped until
 en falls and rises again.
 
@@ -82,11 +82,11 @@ phase of en within one cycle.
      - 123
      - 12.2 to 12.3
    * - ready rises, clock stopped
-     - 403
-     - 40.2 to 40.3
+     - 453
+     - 45.2 to 45.3
 
 Hold is therefore asserted for 120 cycles (12.0 us) after bias_en, and ready
-follows its release by 280 cycles (28.0 us).
+follows its release by 330 cycles (33.0 us).
 
 The replica trips RC_FACTOR x 6.16 us after tune rises. The first
 synchroniser stage samples the trip at the first edge after it, and tune
@@ -147,7 +147,7 @@ scenario of 12 wakes.
    * - From reset, then at the held code
      - en
      - en
-     - 423 (ready)
+     - 473 (ready)
    * - In hold, before tuning
      - en
      - en and rst_n
@@ -167,7 +167,7 @@ scenario of 12 wakes.
    * - At ready
      - en
      - rst_n
-     - 423
+     - 473
    * - After rst_n
      - en
      - en
@@ -198,7 +198,7 @@ The bench makes the following checks.
    * - Order
      - hold asserted when bias_en rises, and when tune rises. hold released when ready rises
    * - Gated clock
-     - 403 edges from the wake to ready, none after ready while en is high, none while en is low
+     - 453 edges from the wake to ready, none after ready while en is high, none while en is low
    * - Sleep
      - At en falling, hold high and bias_en, tune and ready low at once, tuned not high, code unchanged
    * - Code kept

@@ -6,9 +6,10 @@
 
 module seq #(
     parameter int unsigned HOLD_CYCLES  = 120,
-    // ready follows the release of hold by 28 us, after the channel has
-    // settled at 2 nA at every corner of the wake bench (35 us from en).
-    parameter int unsigned READY_CYCLES = 280,
+    // ready follows the release of hold by 33 us, after the channel has
+    // settled at 2 nA to its static operating point at every corner of the
+    // wake bench (45 us from en at ss_cold).
+    parameter int unsigned READY_CYCLES = 330,
     // The replica is released this many cycles into hold, once the bias has
     // started. It crosses its threshold TUNE_NOMINAL cycles later at the
     // typical corner, and the synchroniser adds TUNE_LATENCY to the count.

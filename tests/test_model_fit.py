@@ -328,9 +328,9 @@ def test_levels_asleep_in_hold_and_ready(tmp_path):
     assert out[time.index(min(time, key=lambda t: abs(t - 0.9e-6)))] == pytest.approx(0.38)
     assert out[time.index(min(time, key=lambda t: abs(t - 10e-6)))] == pytest.approx(0.56)
     assert out[time.index(min(time, key=lambda t: abs(t - 44e-6)))] == pytest.approx(1.3, abs=1e-3)
-    # ready follows en by 40.25 us, as in the wake bench
+    # ready follows en by 45.25 us, as in the wake bench
     raised = next(t for t, r in zip(time, ready) if r)
-    assert raised - 1e-6 == pytest.approx(40.25e-6, abs=0.1e-6)
+    assert raised - 1e-6 == pytest.approx(45.25e-6, abs=0.1e-6)
 
 
 def test_replica_picks_the_code_that_sets_the_taps(tmp_path):

@@ -22,7 +22,7 @@ module logic_lane #(
     localparam int  BIAS_EDGE  = 3;
     localparam int  TUNE_EDGE  = 24;
     localparam int  HOLD_EDGE  = 123;
-    localparam int  READY_EDGE = 403;
+    localparam int  READY_EDGE = 453;
     localparam int  RESET_CODE = 3;
 
     localparam real PERIOD_NS       = 100.0;

@@ -120,7 +120,7 @@ module logic_reset;
 
         // Whole wake, sleep at ready
         en = 1'b1;
-        cycles(420);
+        cycles(470);
         en = 1'b0;
         cycles(5);
 
@@ -142,7 +142,7 @@ module logic_reset;
         en = 1'b0;
         cycles(5);
         en = 1'b1;
-        cycles(420);
+        cycles(470);
         en = 1'b0;
         cycles(5);
 
