@@ -44,6 +44,10 @@ FEEDBACK_FARAD = 300e-15
 LEAK_HIGH_AMPERE = 2e-9
 SLOPE_WINDOW = 2e-6
 
+# Test steps of the wake's static reference, whose mean gives the final
+# baseline and gain
+REFERENCE_STEPS = 2
+
 # Loops of the loop bench, in the order of its injections: the charge
 # amplifier with hold open at 10 pA and at 2 nA and with hold closed, the
 # integrator, the Sallen-Key amplifier, the shaper's reference buffer and the
@@ -172,6 +176,23 @@ def pulses(time, stimulus, siemens):
     return result
 
 
+def source_steps(time, source):
+    """(start, fall in V) of each falling step of the test source of at
+    least STEP_VOLTS."""
+    found, falling, start = [], False, None
+    for index in range(len(source) - 1):
+        fall = source[index] - source[index + 1]
+        if not falling and fall > FLAT_VOLTS:
+            falling, start, level = True, time[index], source[index]
+        elif falling and fall <= FLAT_VOLTS:
+            falling = False
+            if level - source[index] >= STEP_VOLTS:
+                found.append((start, level - source[index]))
+    if falling:
+        raise MeasureError("the test source is still falling at the end of the run")
+    return found
+
+
 def step_charges(time, source, drop):
     """(start, stop, charge in fC) of each falling step of the test source.
 
@@ -181,19 +202,8 @@ def step_charges(time, source, drop):
     from the start of the step. Currents through Ct at any other time (the
     input node settling during a wake) are not counted.
     """
-    found, falling, start = [], False, None
-    for index in range(len(source) - 1):
-        fall = source[index] - source[index + 1]
-        if not falling and fall > FLAT_VOLTS:
-            falling, start, level = True, time[index], source[index]
-        elif falling and fall <= FLAT_VOLTS:
-            falling = False
-            if level - source[index] >= STEP_VOLTS:
-                found.append(start)
-    if falling:
-        raise MeasureError("the test source is still falling at the end of the run")
     result = []
-    for start in found:
+    for start, _ in source_steps(time, source):
         stop = start + STEP_WINDOW
         if stop > time[-1]:
             raise MeasureError(f"the test step at {start:.4g} s is too close to the end")
@@ -383,59 +393,83 @@ def function(folder):
             ("tpeak_us", peaking * 1e6), ("ready_us", (raised - enabled) * 1e6)]
 
 
-def charge_results(time, output, found):
-    """(start, baseline, gain) of each test charge, None where no pulse shows.
-
-    The last three charges must make a pulse, because they give the final
-    values.
-    """
-    if len(found) < 5:
-        raise MeasureError(f"{len(found)} test charges, expected at least 5")
+def pulse_results(time, output, events):
+    """(start, baseline, gain) of each (start, size) event, None where no
+    pulse shows. The gain is the amplitude per unit of the event's size."""
+    if not events:
+        raise MeasureError("no charge or test step")
     results = []
-    for index, (start, _, charge) in enumerate(found):
-        stop = found[index + 1][0] if index + 1 < len(found) else time[-1]
+    for index, (start, size) in enumerate(events):
+        stop = events[index + 1][0] if index + 1 < len(events) else time[-1]
         try:
             baseline, amplitude, _ = shaped_pulse(time, output, start, stop)
-            results.append((start, baseline, amplitude / charge))
+            results.append((start, baseline, amplitude / size))
         except MeasureError:
-            if index >= len(found) - 3:
-                raise
             results.append((start, None, None))
     return results
 
 
-def settling(results, limit_mv, limit_pct):
-    """Start of the first test charge from which every later one is settled,
-    with the final baseline and gain.
+def final_values(results):
+    """Mean baseline and gain of results that must each make a pulse."""
+    if not results or any(baseline is None for _, baseline, _ in results):
+        raise MeasureError("a charge that gives a final value makes no pulse")
+    return (sum(baseline for _, baseline, _ in results) / len(results),
+            sum(gain for _, _, gain in results) / len(results))
 
-    The last two charges give the final baseline and gain. A charge is settled
-    when its baseline lies within limit_mv of the final one and its gain
-    within limit_pct. A charge that makes no falling pulse is unsettled.
+
+def reference_values(path):
+    """Final baseline and gain from the REFERENCE_STEPS test steps of the
+    static reference.
+
+    Gains are taken per volt of the test step. Every step of the wake and of
+    its reference drives the same test line, so they compare exactly, while
+    the charge integrated from the source's current picks up the simulator's
+    ringing on that stiff node, which differs with the time steps taken.
     """
-    final_baseline = (results[-1][1] + results[-2][1]) / 2
-    final_gain = (results[-1][2] + results[-2][2]) / 2
+    time, (output, source, _) = read_wrdata(path, 3)
+    results = pulse_results(time, output, source_steps(time, source))
+    if len(results) != REFERENCE_STEPS:
+        raise MeasureError(f"{len(results)} test steps in {path}, expected {REFERENCE_STEPS}")
+    return final_values(results)
+
+
+def settling(results, final_baseline, final_gain, limit_mv, limit_pct):
+    """Start of the first test charge from which every later one is settled.
+
+    A charge is settled when its baseline lies within limit_mv of the final
+    one and its gain within limit_pct. A charge that makes no falling pulse
+    is unsettled, and so must the last one not be.
+    """
     settled = None
-    for start, baseline, gain in reversed(results[:-2]):
+    for start, baseline, gain in reversed(results):
         if (baseline is None or abs(baseline - final_baseline) > limit_mv * 1e-3
                 or abs(gain / final_gain - 1) > limit_pct / 100):
             break
         settled = start
     if settled is None:
-        raise MeasureError("the channel is not settled three charges before the end")
-    return settled, final_baseline, final_gain
+        raise MeasureError("the channel is not settled at its last test charge")
+    return settled
+
+
+def wake_results(folder):
+    """The wake's charges, its final baseline and gain from the static
+    reference, and the instants at which en and ready rose."""
+    time, (output, source, _, ready, enable) = read_wrdata(os.path.join(folder, "wave.txt"), 5)
+    results = pulse_results(time, output, source_steps(time, source))
+    final_baseline, final_gain = reference_values(os.path.join(folder, "reference.txt"))
+    enabled = rising_edge(time, enable)
+    raised = rising_edge(time, ready, after=enabled)
+    return results, final_baseline, final_gain, enabled, raised
 
 
 def wake(folder):
     """Enable to a settled channel, how that compares with ready, and how far
-    baseline and gain still move after ready."""
-    time, (output, source, drop, ready, enable) = read_wrdata(os.path.join(folder, "wave.txt"), 5)
-    results = charge_results(time, output, step_charges(time, source, drop))
-    settled, final_baseline, final_gain = settling(results, limit_mv=10, limit_pct=2)
-    enabled = rising_edge(time, enable)
-    raised = rising_edge(time, ready, after=enabled)
-    after = [(baseline, gain) for start, baseline, gain in results[:-2] if start >= raised]
+    baseline and gain still lie from their final values after ready."""
+    results, final_baseline, final_gain, enabled, raised = wake_results(folder)
+    settled = settling(results, final_baseline, final_gain, limit_mv=10, limit_pct=2)
+    after = [(baseline, gain) for start, baseline, gain in results if start >= raised]
     if not after or any(baseline is None for baseline, _ in after):
-        raise MeasureError("no settled test charge between ready and the final two")
+        raise MeasureError("no settled test charge after ready")
     drift_mv = max(abs(baseline - final_baseline) for baseline, _ in after) * 1e3
     drift_pct = max(abs(gain / final_gain - 1) for _, gain in after) * 100
     return [("wake_us", (max(settled, raised) - enabled) * 1e6),
@@ -444,6 +478,20 @@ def wake(folder):
             ("ready_early_us", max(0.0, settled - raised) * 1e6),
             ("drift_mv", drift_mv),
             ("drift_pct", drift_pct)]
+
+
+def wake_tail(folder):
+    """The wake's figures, and how far its last two test charges lie from the
+    static reference, signed, for the record of the whole wake."""
+    results, final_baseline, final_gain, _, _ = wake_results(folder)
+    tail = results[-2:]
+    if len(tail) < 2 or any(baseline is None for _, baseline, _ in tail):
+        raise MeasureError("the last two test charges must make pulses")
+    figures = wake(folder)
+    for label, (_, baseline, gain) in zip(("before_last", "last"), tail):
+        figures.append((f"{label}_baseline_mv", (baseline - final_baseline) * 1e3))
+        figures.append((f"{label}_gain_pct", (gain / final_gain - 1) * 100))
+    return figures
 
 
 def noise_totals(path):
@@ -615,7 +663,7 @@ def core_loop(folder):
 
 
 BENCHES = {"core_loop": core_loop, "function": function, "hit": hit, "leak": leak, "loop": loop,
-           "noise": noise, "wake": wake}
+           "noise": noise, "wake": wake, "wake_tail": wake_tail}
 
 
 def main(arguments):

@@ -653,8 +653,10 @@ def wake_time(vvp, folder, leak, name):
     wake bench measures it: 4 fC every 10 us from 6 us, at one leakage."""
     charges = [(6000.0 + 10000.0 * index, 4.0) for index in range(12)]
     time, out, ready, _ = run_model(vvp, stimulus(leak, charges, stop_ns=126000.0), folder, name)
-    results = measure.charge_results(time, out, found_charges(charges))
-    settled, _, _ = measure.settling(results, limit_mv=10, limit_pct=2)
+    found = found_charges(charges)
+    results = measure.pulse_results(time, out, [(start, charge) for start, _, charge in found])
+    final_baseline, final_gain = measure.final_values(results[-2:])
+    settled = measure.settling(results[:-2], final_baseline, final_gain, limit_mv=10, limit_pct=2)
     enabled = WAKE_NS * 1e-9
     raised = measure.rising_edge(time, ready, after=enabled / 2)
     return 1e6 * (max(settled, raised) - enabled)

@@ -14,8 +14,8 @@ figures of BENCH in measure.py are printed after the code.
 
 The co-simulated sequencer cannot start again for a second analysis in one
 ngspice run, so a deck that needs a static operating point at the tuned code
-(the noise deck's .noise, the leak deck's start) takes the code from a
-separate run.
+(the noise deck's .noise, the leak deck's start, the wake's reference) takes
+the code from a separate run.
 """
 
 import os

@@ -417,3 +417,37 @@ With static stages alone the model's tail 6 us after the peak was off by
 its static level while vref has settled, so out sits 2.9 mV low and rises
 during the pulse. An out2 recovery term, fitted to the channel's baseline
 ahead of the charge, brings the difference to 0.11 points.
+
+11. Supply and CI work
+======================
+
+11.1 ready early at ss_cold against the settled channel
+-------------------------------------------------------
+The wake bench took its final baseline and gain from its own last two
+charges, at 106 and 116 us. Against a static reference at the same code and
+mismatch draws, those charges still lie 0.95 to 2.1 mV and 0.50 to 1.16% from
+the settled channel at the five corners (doc/wake_record.txt). After hold
+opens, out1 climbs at I_L / Cf (6.7 mV/us at 2 nA) from in to its operating
+point, 0.27 V above in at ss_cold, overshoots by 18 mV near 60 us and is
+still 10 mV high at 120 us, while vref stays 0.8 mV below its static level,
+because its filter keeps the replica's value from the end of the timed
+bypass and reaches the leakage drop across its devices only after
+milliseconds. At ss_cold the charge at 36 us was then 2.8% off the settled
+gain, so the channel settled at the charge at 46 us (45.0 us after en) while
+ready rose at 40.25 us, and wake_ready read 4.75 us. Mismatch sample 4 at
+ss_cold read 2.01% of gain drift at 46 us against 2%. ready now follows the
+release of hold by 330 cycles instead of 280 (45.25 us after en), so the
+first charge after ready is the one at 56 us, and the function bench's
+charge moves from 45 to 50 us to stay after ready. The wake bench then meets
+every row at every corner, with 45.25 us of wake set by ready and at most
+4.11 mV and 1.90% of drift (tt and ss_cold, sample 4).
+
+11.2 Test charge read from a ringing node
+-----------------------------------------
+The first static reference gave 5.17 fC for a step that the wake's run read
+as 5.27 fC. The 50 ohm source into the test line is a stiff node, and the
+trapezoidal steps ring on its current by a few microvolts after each edge,
+which the charge's integral picks up differently with each run's time steps.
+Every step of the wake and of its reference drives the same line, so the
+wake's gains are now taken per volt of the test step, which compares them
+exactly.

@@ -280,10 +280,10 @@ def logic_edge(at):
     return lambda t: 1.8 if t >= at else 0.0
 
 
-def write_steps(folder, events, length, extra, slow_drop=0.0):
+def write_steps(folder, events, length, extra, slow_drop=0.0, name="wave.txt", step_volts=13.333e-3):
     """wave.txt for the test-capacitor benches: output, source, drop, extra.
 
-    Each event steps the source down by 13.33 mV in 5 ns, and the drop across
+    Each event steps the source down by step_volts in 5 ns, and the drop across
     the 50 ohm resistor carries the event's charge in that edge. slow_drop adds a
     steady drop from 1 us to 3 us, as the input settling during a wake does.
     """
@@ -296,7 +296,7 @@ def write_steps(folder, events, length, extra, slow_drop=0.0):
                 output += shift
             output += triangle(t, start, peaking, amplitude)
             if t >= start + 5e-9:
-                source -= 13.333e-3
+                source -= step_volts
             first = round(start / STEP) + 1
             if first <= index < first + 5:
                 drop = charge * 1e-15 / (5 * STEP) / measure.TEST_SIEMENS
@@ -304,8 +304,18 @@ def write_steps(folder, events, length, extra, slow_drop=0.0):
             drop += slow_drop
         columns = [output, source, drop] + [signal(t) for signal in extra]
         lines.append(" ".join(f"{t:.9e} {value:.9e}" for value in columns))
-    with open(os.path.join(folder, "wave.txt"), "w") as handle:
+    with open(os.path.join(folder, name), "w") as handle:
         handle.write("\n".join(lines) + "\n")
+
+
+def write_reference(folder, gain=1.0, baseline_shift=0.0, steps=2, scale=1.0):
+    """reference.txt of the wake: `steps` test steps 10 us apart from 2 us,
+    each `scale` times the wake's step with `scale` times its amplitude at
+    `gain`, on a baseline shifted by baseline_shift."""
+    events = [(2e-6 + index * 10e-6, 4.0 * scale, 0.020 * 4.0 * gain * scale, 2e-6,
+               baseline_shift if index == 0 else 0.0) for index in range(steps)]
+    write_steps(folder, events, 2e-6 + steps * 10e-6, [], name="reference.txt",
+                step_volts=13.333e-3 * scale)
 
 
 def wake_events(gains, shifts):
@@ -338,6 +348,7 @@ def test_function_needs_one_test_step(tmp_path):
 def test_wake_finds_the_first_settled_charge_either_way(tmp_path):
     # The gain settles from above in one run and from below in the other, and
     # the fourth charge (at 35 us) is the first within 2% and 10 mV.
+    write_reference(tmp_path, baseline_shift=0.005)
     for sign in (1, -1):
         gains = [1 + sign * 0.2, 1 + sign * 0.1, 1 + sign * 0.03, 1 + sign * 0.01, 1, 1, 1, 1]
         shifts = [0.0] * 8
@@ -357,6 +368,7 @@ def test_wake_finds_the_first_settled_charge_either_way(tmp_path):
 def test_wake_baseline_step_delays_the_settled_charge(tmp_path):
     gains = [1.0] * 10
     shifts = [0.0, 0.0, 0.0, 0.0, -0.015, 0.0, 0.0, 0.004, 0.0, 0.0]
+    write_reference(tmp_path, baseline_shift=-0.011)
     write_steps(tmp_path, wake_events(gains, shifts), 105e-6, [logic_edge(60e-6), logic_edge(1e-6)])
     result = figures(measure.wake(tmp_path))
     assert result["settle_us"][0] == pytest.approx(44.0, abs=0.05)
@@ -366,17 +378,72 @@ def test_wake_baseline_step_delays_the_settled_charge(tmp_path):
     assert result["drift_mv"][0] == pytest.approx(4.0, abs=0.01)
 
 
+def test_wake_drift_is_taken_against_the_reference_either_way(tmp_path):
+    # The wake's last charges sit at gain 1 and 0.8 V. A reference 1% and
+    # 3 mV above or below them is what they are judged against.
+    write_steps(tmp_path, wake_events([1.0] * 6, [0.0] * 6), 64e-6, [logic_edge(40e-6), logic_edge(1e-6)])
+    for sign in (1, -1):
+        write_reference(tmp_path, gain=1 + sign * 0.01, baseline_shift=sign * 0.003)
+        result = figures(measure.wake(tmp_path))
+        assert result["drift_mv"][0] == pytest.approx(3.0, abs=0.01)
+        assert result["drift_pct"][0] == pytest.approx(100 * abs(1 / (1 + sign * 0.01) - 1), abs=0.001)
+
+
+def test_wake_gain_is_taken_per_volt_of_the_test_step(tmp_path):
+    # A reference driven by half the step with half the amplitude has the
+    # same gain, so the wake's charges lie on it.
+    write_steps(tmp_path, wake_events([1.0] * 6, [0.0] * 6), 64e-6, [logic_edge(40e-6), logic_edge(1e-6)])
+    write_reference(tmp_path, scale=0.5)
+    result = figures(measure.wake(tmp_path))
+    assert result["drift_pct"][0] == pytest.approx(0.0, abs=0.01)
+
+
 def test_wake_without_a_charge_after_ready_fails(tmp_path):
-    write_steps(tmp_path, wake_events([1.0] * 8, [0.0] * 8), 85e-6, [logic_edge(70e-6), logic_edge(1e-6)])
+    write_reference(tmp_path)
+    write_steps(tmp_path, wake_events([1.0] * 8, [0.0] * 8), 85e-6, [logic_edge(78e-6), logic_edge(1e-6)])
     with pytest.raises(measure.MeasureError):
         measure.wake(tmp_path)
 
 
-def test_wake_unsettled_to_the_end_fails(tmp_path):
-    gains = [1.0, 1.0, 1.0, 1.0, 1.0, 1.1, 1.0, 1.0]
+def test_wake_unsettled_at_its_last_charge_fails(tmp_path):
+    write_reference(tmp_path)
+    gains = [1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.03]
     write_steps(tmp_path, wake_events(gains, [0.0] * 8), 85e-6, [logic_edge(30e-6), logic_edge(1e-6)])
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.MeasureError, match="not settled"):
         measure.wake(tmp_path)
+
+
+def test_wake_without_its_reference_fails(tmp_path):
+    write_steps(tmp_path, wake_events([1.0] * 6, [0.0] * 6), 64e-6, [logic_edge(40e-6), logic_edge(1e-6)])
+    with pytest.raises(measure.MeasureError, match="reference.txt"):
+        measure.wake(tmp_path)
+
+
+def test_wake_reference_with_one_step_fails(tmp_path):
+    write_steps(tmp_path, wake_events([1.0] * 6, [0.0] * 6), 64e-6, [logic_edge(40e-6), logic_edge(1e-6)])
+    write_reference(tmp_path, steps=1)
+    with pytest.raises(measure.MeasureError, match="expected 2"):
+        measure.wake(tmp_path)
+
+
+def test_wake_tail_gives_the_last_two_charges_signed(tmp_path):
+    shifts = [0.0] * 8
+    shifts[7] = 0.002
+    gains = [1.0] * 6 + [1.004, 0.997]
+    write_steps(tmp_path, wake_events(gains, shifts), 85e-6, [logic_edge(30e-6), logic_edge(1e-6)])
+    write_reference(tmp_path, baseline_shift=0.001)
+    result = figures(measure.wake_tail(tmp_path))
+    assert result["before_last_baseline_mv"][0] == pytest.approx(-1.0, abs=0.01)
+    assert result["last_baseline_mv"][0] == pytest.approx(1.0, abs=0.01)
+    assert result["before_last_gain_pct"][0] == pytest.approx(0.4, abs=0.01)
+    assert result["last_gain_pct"][0] == pytest.approx(-0.3, abs=0.01)
+    assert result["wake_us"][0] == pytest.approx(29.0, abs=0.05)
+
+
+def test_source_steps_gives_each_fall_and_its_size():
+    time = [0.0, 1.0, 1.1, 2.0, 3.0, 3.1, 4.0]
+    source = [0.0, 0.0, -0.01, -0.01, -0.01, -0.03, -0.03]
+    assert measure.source_steps(time, source) == [(1.0, pytest.approx(0.01)), (3.0, pytest.approx(0.02))]
 
 
 # -----------------------------------------------------------------------------
