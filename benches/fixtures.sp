@@ -41,6 +41,17 @@ Rcode2 code2_i     code2_level 1k
 .ends code_levels
 
 * -----------------------------------------------------------------------------
+* Supply pin
+* -----------------------------------------------------------------------------
+
+* A supply pin at the corner's level, with `drive` times the ripple node on
+* top of it
+.subckt supply_pin pin vss ripple drive=0
+Vlevel  level vss    {vdd}
+Eripple pin   level  ripple vss {drive}
+.ends supply_pin
+
+* -----------------------------------------------------------------------------
 * Wake stimulus
 * -----------------------------------------------------------------------------
 

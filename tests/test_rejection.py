@@ -13,8 +13,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
 import measure  # noqa: E402
 import rejection  # noqa: E402
+import rejection_run  # noqa: E402
+import tuned_run  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.join(os.path.dirname(__file__), "..")
 STEP = 10e-9
 # 76 mV for 4 fC is 3.044 uV per electron.
 PER_ELECTRON = 0.076 * measure.ELECTRON_FC / 4
@@ -236,3 +239,93 @@ def test_worst_of_nothing_or_nan_fails():
         rejection.worst([])
     with pytest.raises(measure.MeasureError):
         rejection.worst([("vdd", 10.0), ("vdd_in", float("nan"))])
+
+
+# -----------------------------------------------------------------------------
+# Figures of each pin
+# -----------------------------------------------------------------------------
+
+def write_pin(folder, pin, peak_gain, rise):
+    for leakage, scale in (("10p", 1.0), ("2n", 1.01)):
+        write_columns(folder / f"charge_{pin}_{leakage}.txt", charge_wave(0.076))
+        write_complex(folder / f"ripple_{pin}_{leakage}.txt", sweep(1e5, peak_gain * scale))
+    write_columns(folder / f"dip_{pin}.txt", dip_wave(rise, rise / 3))
+
+
+def test_figures_take_the_worst_pin_in_either_order(tmp_path):
+    # The 2 nA run of each pin carries 1% more ripple to the output.
+    write_pin(tmp_path, "vdd", 150.0, 0.01)
+    write_pin(tmp_path, "vdd_in", 15.0, 0.03)
+    for pins in (["vdd", "vdd_in"], ["vdd_in", "vdd"]):
+        result = dict(rejection_run.figures(tmp_path, pins))
+        assert result["rejection_e_mv"] == pytest.approx(0.1515 / PER_ELECTRON, rel=1e-3)
+        assert result["vdd_in_rejection_e_mv"] == pytest.approx(0.01515 / PER_ELECTRON, rel=1e-3)
+        assert result["vdd_rejection_10p_e_mv"] == pytest.approx(0.150 / PER_ELECTRON, rel=1e-3)
+        assert result["vdd_worst_khz"] == pytest.approx(100.0)
+        assert result["dip_e"] == pytest.approx(0.03 / PER_ELECTRON, rel=1e-3)
+        assert result["vdd_dip_e"] == pytest.approx(0.01 / PER_ELECTRON, rel=1e-3)
+        assert result["vdd_charge_2n_mv_fc"] == pytest.approx(19.0, rel=1e-3)
+
+
+def test_figures_of_a_pin_without_its_runs_fail(tmp_path):
+    write_pin(tmp_path, "vdd", 150.0, 0.01)
+    with pytest.raises(measure.MeasureError):
+        rejection_run.figures(tmp_path, ["vdd", "vdd_in"])
+
+
+# -----------------------------------------------------------------------------
+# Pins of the decks
+# -----------------------------------------------------------------------------
+
+def test_decks_drive_the_listed_pins():
+    for deck in (rejection_run.REJECTION_DECK, rejection_run.DIP_DECK):
+        text = tuned_run.inline(deck, ROOT)
+        rejection_run.check_pins(deck, rejection_run.deck_pins(text), rejection_run.SUPPLY_PINS)
+
+
+def test_a_pin_missing_from_the_deck_or_the_list_fails():
+    text = "Xvdd vdd 0 ripple supply_pin drive={drive_vdd}\n"
+    with pytest.raises(tuned_run.RunError, match="no pin vdd_in"):
+        rejection_run.check_pins("deck.sp", rejection_run.deck_pins(text), ["vdd", "vdd_in"])
+    text += "Xvdd_in vdd_in 0 ripple supply_pin drive={drive_vdd_in}\n"
+    with pytest.raises(tuned_run.RunError, match="unlisted pin vdd_in"):
+        rejection_run.check_pins("deck.sp", rejection_run.deck_pins(text), ["vdd"])
+
+
+def test_drives_put_the_ripple_on_one_pin():
+    assert rejection_run.drives("vdd_in", ["vdd", "vdd_in"]) == {"drive_vdd": 0, "drive_vdd_in": 1}
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+class FakeCorner:
+    def __init__(self, folder, writes):
+        self.folder = str(folder)
+        self.writes = writes
+        self.runs = []
+
+    def run(self, deck, name, params=None):
+        self.runs.append(name)
+        for output in self.writes:
+            with open(os.path.join(self.folder, output), "w") as handle:
+                handle.write(name + "\n")
+        return ""
+
+
+def test_a_run_keeps_its_files_under_its_tag(tmp_path):
+    corner = FakeCorner(tmp_path, ["ripple.txt", "charge.txt"])
+    rejection_run.run_tagged(corner, "benches/rejection.sp", "vdd_2n", {}, ["ripple", "charge"])
+    assert corner.runs == ["rejection_vdd_2n"]
+    assert (tmp_path / "ripple_vdd_2n.txt").read_text() == "rejection_vdd_2n\n"
+    assert not (tmp_path / "ripple.txt").exists()
+
+
+def test_a_run_that_writes_nothing_fails_and_leaves_no_old_file(tmp_path):
+    (tmp_path / "dip.txt").write_text("old\n")
+    (tmp_path / "dip_vdd.txt").write_text("old\n")
+    corner = FakeCorner(tmp_path, [])
+    with pytest.raises(tuned_run.RunError, match="wrote no dip.txt"):
+        rejection_run.run_tagged(corner, "benches/dip.sp", "vdd", {}, ["dip"])
+    assert not (tmp_path / "dip_vdd.txt").exists()
