@@ -30,7 +30,7 @@ OP_CELLS_bias   := cells/bias.sp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup rtl synth layout extract antenna picture op function unit test crossings gating flow plots model-records model-corners clean
+.PHONY: all setup rtl synth layout extract antenna mim picture op function unit test crossings gating flow plots model-records model-corners clean
 
 all: rtl synth layout extract
 
@@ -99,6 +99,12 @@ antenna:
 	$(PYTHON) scripts/antenna.py --rcfile $(MAGICRC) --script layout/antenna.tcl \
 	    --work $(BUILD)/antenna $(DRAWN_GDS)
 
+# The kit's MIM cell extracted alone, against the plate capacitance that the
+# pending row core_mim_extraction gives for Magic's count above the device.
+mim:
+	$(PYTHON) scripts/mim_extraction.py --rcfile $(MAGICRC) --script layout/mim_extraction.tcl \
+	    --pending signoff/pending --work $(BUILD)/mim
+
 # The picture needs the KLayout module, which $(PYTHON_EXE) provides.
 picture: doc/core_layout.png
 
@@ -135,7 +141,7 @@ function: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: all antenna unit
+test: all antenna mim unit
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
