@@ -23,6 +23,14 @@ Cload      out 0 2p
 Vtest test_source 0 pwl(0 0 45u 0 45.005u -13.333m)
 Rtest test_source test 50
 
+* The source also charges the rest of the test line's load, so measure.py
+* takes the charge into the input from the capacitance between test and in.
+* This copy of Ct gives the MIM's value at the corner. Its plates are both
+* on ground to leave the run unchanged, because a copy driven through a
+* resistor of its own moved peak_mv by 0.1 mV, and its integrated current
+* read 1% low after the solver's first-order steps at the edges.
+Xctcopy 0 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1   $ Ct's size
+
 * KLU factors the matrix faster than the default solver, with the same
 * figures (a fifth faster on the leak deck). .noise stays on the default,
 * which KLU breaks.
@@ -33,6 +41,10 @@ save out test_source test ready en code0_i code1_i code2_i
 tran 5n 55u
 let test_drop = v(test) - v(test_source)
 wrdata wave.txt v(out) v(test_source) test_drop v(ready) v(en)
+
+* the kit's MIM at Ct's size, as this corner evaluates it
+let mim_ff = 1e15 * @c.xctcopy.c1[capacitance]
+echo "mim_ff = $&mim_ff"
 
 * code found by the wake's tuning
 meas tran bit0 find v(code0_i) at=55u

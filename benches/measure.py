@@ -12,6 +12,7 @@ run fails instead of printing a figure.
 
 import math
 import os
+import re
 import sys
 
 # Charge stimulus. The pixel benches drive a transconductor of 1 uS from the
@@ -24,6 +25,10 @@ TEST_SIEMENS = 1 / 50
 STEP_VOLTS = 1e-3
 FLAT_VOLTS = 1e-9
 STEP_WINDOW = 100e-9
+# The function bench holds a copy of Ct (Xctcopy), and reads the capacitance
+# between test and in from the netlist that it simulated.
+FUNCTION_DECK = "benches/function.sp"
+MIM_DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 # A charge pulse starts where its current first exceeds this share of its peak.
 PULSE_EDGE_SHARE = 0.02
 # Baseline: mean output over this window before a pulse starts.
@@ -113,6 +118,103 @@ def read_wrdata(path, columns):
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: time runs backwards")
     return time, [parts[0] for parts in values]
+
+
+# -----------------------------------------------------------------------------
+# Netlists
+# -----------------------------------------------------------------------------
+
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumk])?")
+SPICE_SCALE = {None: 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+               "k": 1e3, "meg": 1e6}
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix, or None where it is no plain number."""
+    match = SPICE_NUMBER.fullmatch(text.lower())
+    if not match:
+        return None
+    return float(match.group(1)) * SPICE_SCALE[match.group(2)]
+
+
+def netlist_statements(path):
+    """(line number, lower-case fields) of each statement of a SPICE file,
+    with continuation lines joined and comments cut."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no netlist {path}")
+    statements = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            line = line.split("$")[0].strip().lower()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+"):
+                if not statements:
+                    raise MeasureError(f"{path}:{number}: continuation without a statement")
+                statements[-1][1].extend(line[1:].split())
+            else:
+                statements.append((number, line.split()))
+    return statements
+
+
+def instance_parts(fields):
+    """Nodes, model and parameters of a subcircuit instance line."""
+    words = [field for field in fields[1:] if "=" not in field]
+    parameters = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+    return words[:-1], words[-1] if words else "", parameters
+
+
+def ct_capacitance(path, first="test", second="in"):
+    """The MIMs and the other capacitance between `first` and `second`.
+
+    Returns the (w, l) of each MIM device between the two nodes, and the sum
+    in F of every plain capacitor between them, both from the one subcircuit
+    that holds the MIMs (the extracted core, or the charge amplifier of the
+    schematic). A MIM with parameters other than w and l, or a capacitor
+    between the nodes whose value does not read, fails.
+    """
+    pair = {first, second}
+    mims, plain, subcircuit = {}, {}, None
+    for number, fields in netlist_statements(path):
+        head = fields[0]
+        if head == ".subckt":
+            subcircuit = fields[1] if len(fields) > 1 else ""
+        elif head == ".ends":
+            subcircuit = None
+        elif head.startswith("x"):
+            nodes, model, parameters = instance_parts(fields)
+            if model != MIM_DEVICE or set(nodes) != pair or len(nodes) != 2:
+                continue
+            size = [spice_number(parameters.get(key, "")) for key in ("w", "l")]
+            if set(parameters) != {"w", "l"} or None in size:
+                raise MeasureError(f"{path}:{number}: unreadable {MIM_DEVICE} '{' '.join(fields)}'")
+            mims.setdefault(subcircuit, []).append(tuple(size))
+        elif head.startswith("c") and len(fields) >= 3 and set(fields[1:3]) == pair:
+            value = spice_number(fields[3]) if len(fields) == 4 else None
+            if value is None or value < 0:
+                raise MeasureError(f"{path}:{number}: unreadable capacitor '{' '.join(fields)}'")
+            plain[subcircuit] = plain.get(subcircuit, 0.0) + value
+    if len(mims) != 1:
+        raise MeasureError(f"{path}: {MIM_DEVICE} between {first} and {second} in {len(mims)} "
+                           "subcircuits, expected 1")
+    subcircuit, sizes = next(iter(mims.items()))
+    return sizes, plain.get(subcircuit, 0.0)
+
+
+def copy_size(path):
+    """(w, l) of the copy of Ct, Xctcopy, in a bench deck."""
+    found = []
+    for number, fields in netlist_statements(path):
+        if fields[0] != "xctcopy":
+            continue
+        nodes, model, parameters = instance_parts(fields)
+        size = [spice_number(parameters.get(key, "")) for key in ("w", "l")]
+        if model != MIM_DEVICE or len(nodes) != 2 or set(parameters) != {"w", "l"} or None in size:
+            raise MeasureError(f"{path}:{number}: the copy of Ct is no plain {MIM_DEVICE}")
+        found.append(tuple(size))
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} copies of Ct, expected 1")
+    return found[0]
 
 
 # -----------------------------------------------------------------------------
@@ -369,17 +471,41 @@ def rising_edge(time, signal, after=None):
     raise MeasureError("a logic signal never rises")
 
 
-def function(folder):
-    """Peak of the one test charge after the wake, and when ready rose."""
+def function(folder, netlist=None, deck=FUNCTION_DECK):
+    """Peak of the one test charge after the wake, the charge that reached
+    the input, and when ready rose.
+
+    The test source also charges the rest of the test line's load, so the
+    charge is taken through the capacitance between test and in alone, times
+    the fall of the source. The netlist (by default the one that signoff
+    simulated, $SIGNOFF_NETLIST) gives the MIMs between the two nodes and the
+    parasitic capacitance beside them. Each MIM counts at the value that the
+    deck printed for its copy of Ct (mim_ff), at the same corner, and the
+    input counts as held still by the amplifier.
+    """
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise MeasureError("SIGNOFF_NETLIST names no netlist")
     time, (output, source, drop, ready, enable) = read_wrdata(os.path.join(folder, "wave.txt"), 5)
     found = step_charges(time, source, drop)
     if len(found) != 1:
         raise MeasureError(f"{len(found)} test charges, expected 1")
-    start, _, charge = found[0]
+    start, stop, _ = found[0]
     _, amplitude, peaking = shaped_pulse(time, output, start, time[-1])
     enabled = rising_edge(time, enable)
     raised = rising_edge(time, ready, after=enabled)
-    return [("peak_mv", amplitude * 1e3), ("charge_fc", charge),
+
+    # capacitance between test and in
+    mim_farad = printed_value(os.path.join(folder, "run.log"), "mim_ff") * 1e-15
+    if mim_farad <= 0:
+        raise MeasureError(f"the copy of Ct reads {mim_farad:.4g} F")
+    sizes, parasitic = ct_capacitance(netlist)
+    size = copy_size(deck)
+    if any(abs(w - size[0]) > 1e-9 or abs(l - size[1]) > 1e-9 for w, l in sizes):
+        raise MeasureError(f"a MIM between test and in is not {size[0]:g} by {size[1]:g} um, as its copy is")
+    farad = len(sizes) * mim_farad + parasitic
+    fall = value_at(time, source, start) - value_at(time, source, stop)
+    return [("peak_mv", amplitude * 1e3), ("charge_fc", farad * fall * 1e15), ("ct_ff", farad * 1e15),
             ("tpeak_us", peaking * 1e6), ("ready_us", (raised - enabled) * 1e6)]
 
 

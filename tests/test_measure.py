@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
 import measure  # noqa: E402
 
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 STEP = 10e-9
 PULSE_WIDTH = 100e-9
 
@@ -319,20 +320,115 @@ def unknown_then_edge(at):
     return lambda t: 0.9 if t < 0.05e-6 else (1.8 if t >= at else 0.0)
 
 
+FUNCTION_DECK = os.path.join(os.path.dirname(__file__), "..", measure.FUNCTION_DECK)
+
+
+def function_run(folder, netlist="function_extracted.spice", mim_ff=300.0, charge=5.27):
+    """A function run whose test source delivers `charge` into the whole line."""
+    events = [(40e-6, charge, 0.080, 2e-6, 0.0)]
+    write_steps(folder, events, 50e-6, [unknown_then_edge(31e-6), logic_edge(1e-6)], slow_drop=0.05)
+    (folder / "run.log").write_text(f"code = 3\nmim_ff = {mim_ff}\n")
+    return figures(measure.function(folder, os.path.join(CASES, netlist), FUNCTION_DECK))
+
+
+def edited_netlist(folder, old, new):
+    text = open(os.path.join(CASES, "function_extracted.spice")).read()
+    assert old in text
+    path = folder / "netlist.spice"
+    path.write_text(text.replace(old, new))
+    return str(path)
+
+
 def test_function_peak_charge_and_ready(tmp_path):
-    events = [(40e-6, 4.0, 0.080, 2e-6, 0.0)]
-    write_steps(tmp_path, events, 50e-6, [unknown_then_edge(31e-6), logic_edge(1e-6)], slow_drop=0.05)
-    result = figures(measure.function(tmp_path))
+    result = function_run(tmp_path)
     assert result["peak_mv"][0] == pytest.approx(80.0, rel=1e-3)
-    assert result["charge_fc"][0] == pytest.approx(4.0, rel=0.02)
     assert result["ready_us"][0] == pytest.approx(30.0, abs=0.02)
+    # 300 fF of the copy and 15 fF beside it, 13.333 mV
+    assert result["ct_ff"][0] == pytest.approx(315.0, rel=1e-6)
+    assert result["charge_fc"][0] == pytest.approx(4.19990, rel=1e-4)
+
+
+def test_function_charge_follows_the_copy_not_the_line(tmp_path):
+    result = function_run(tmp_path, mim_ff=336.0, charge=8.0)
+    assert result["charge_fc"][0] == pytest.approx(351.0e-15 * 13.333e-3 * 1e15, rel=1e-4)
+
+
+def test_function_on_the_schematic_takes_ct_alone(tmp_path):
+    result = function_run(tmp_path, netlist="function_schematic.spice")
+    assert result["ct_ff"][0] == pytest.approx(300.0, rel=1e-6)
+    assert result["charge_fc"][0] == pytest.approx(4.0, rel=1e-4)
+
+
+def test_function_counts_every_mim_between_test_and_in(tmp_path):
+    netlist = edited_netlist(tmp_path, "X49 in out1", "X49 test in")
+    events = [(40e-6, 4.0, 0.080, 2e-6, 0.0)]
+    write_steps(tmp_path, events, 50e-6, [logic_edge(31e-6), logic_edge(1e-6)])
+    (tmp_path / "run.log").write_text("mim_ff = 300\n")
+    result = figures(measure.function(tmp_path, netlist, FUNCTION_DECK))
+    assert result["ct_ff"][0] == pytest.approx(615.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("X277 in test sky130_fd_pr__cap_mim_m3_1 l=12.1 w=12.1\n", ""),
+    ("X277 in test sky130_fd_pr__cap_mim_m3_1 l=12.1 w=12.1", "X277 in test sky130_fd_pr__cap_mim_m3_1 l=12.1 w=12.1 m=2"),
+    ("X277 in test sky130_fd_pr__cap_mim_m3_1 l=12.1 w=12.1", "X277 in test sky130_fd_pr__cap_mim_m3_1 l=6.1 w=12.1"),
+    ("X277 in test sky130_fd_pr__cap_mim_m3_1 l=12.1 w=12.1", "X277 in test sky130_fd_pr__cap_mim_m3_1 l=12.1"),
+    ("Cw207 in test 1.5e-14", "Cw207 in test 1.5e-14x"),
+    ("Cw207 in test 1.5e-14", "Cw207 in test"),
+    ("C1 in test 1p", "X1 in test sky130_fd_pr__cap_mim_m3_1 l=12.1 w=12.1"),
+])
+def test_function_unreadable_netlist_fails(tmp_path, old, new):
+    netlist = edited_netlist(tmp_path, old, new)
+    write_steps(tmp_path, [(40e-6, 4.0, 0.080, 2e-6, 0.0)], 50e-6, [logic_edge(31e-6), logic_edge(1e-6)])
+    (tmp_path / "run.log").write_text("mim_ff = 300\n")
+    with pytest.raises(measure.MeasureError):
+        measure.function(tmp_path, netlist, FUNCTION_DECK)
+
+
+@pytest.mark.parametrize("log", ["code = 3\n", "mim_ff = 300\nmim_ff = 300\n", "mim_ff = nan\n", "mim_ff = -300\n"])
+def test_function_without_the_copy_value_fails(tmp_path, log):
+    write_steps(tmp_path, [(40e-6, 4.0, 0.080, 2e-6, 0.0)], 50e-6, [logic_edge(31e-6), logic_edge(1e-6)])
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(measure.MeasureError):
+        measure.function(tmp_path, os.path.join(CASES, "function_extracted.spice"), FUNCTION_DECK)
+
+
+def test_function_without_a_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    write_steps(tmp_path, [(40e-6, 4.0, 0.080, 2e-6, 0.0)], 50e-6, [logic_edge(31e-6), logic_edge(1e-6)])
+    (tmp_path / "run.log").write_text("mim_ff = 300\n")
+    with pytest.raises(measure.MeasureError):
+        measure.function(tmp_path, deck=FUNCTION_DECK)
+    with pytest.raises(measure.MeasureError):
+        measure.function(tmp_path, str(tmp_path / "missing.spice"), FUNCTION_DECK)
+
+
+def test_copy_size_of_the_deck():
+    assert measure.copy_size(FUNCTION_DECK) == (12.1, 12.1)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Xctcopy 0 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1", ""),
+    ("Xctcopy 0 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1", "Xctcopy 0 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 m=2"),
+    ("Xctcopy 0 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1", "Xctcopy 0 0 sky130_fd_pr__cap_mim_m3_2 w=12.1 l=12.1"),
+    ("Xctcopy 0 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1",
+     "Xctcopy 0 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1\nXctcopy 0 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1"),
+])
+def test_copy_missing_or_garbled_fails(tmp_path, old, new):
+    text = open(FUNCTION_DECK).read()
+    assert old in text
+    deck = tmp_path / "function.sp"
+    deck.write_text(text.replace(old, new))
+    with pytest.raises(measure.MeasureError):
+        measure.copy_size(str(deck))
 
 
 def test_function_needs_one_test_step(tmp_path):
     events = [(20e-6, 4.0, 0.080, 2e-6, 0.0), (40e-6, 4.0, 0.080, 2e-6, 0.0)]
     write_steps(tmp_path, events, 50e-6, [logic_edge(31e-6), logic_edge(1e-6)])
+    (tmp_path / "run.log").write_text("mim_ff = 300\n")
     with pytest.raises(measure.MeasureError):
-        measure.function(tmp_path)
+        measure.function(tmp_path, os.path.join(CASES, "function_extracted.spice"), FUNCTION_DECK)
 
 
 def test_wake_finds_the_first_settled_charge_either_way(tmp_path):
