@@ -429,11 +429,11 @@ at charges it was not fitted on, wakes interrupted by en and rst_n, and a
        turns every move of vdd into charge. At tt on the extracted core,
        vdd to out peaks at 152 V/V near 100 kHz, about 34,600 e per mV
      - blocker
-     - open. The input stage moves to a rail that is quiet against vss, and
-       the other paths are found by their shares. The rejection bench and its
-       dip case are not built yet, and signoff/pending lists them
-       (supply_rejection)
-     - not run
+     - open. The supply_rejection bench and its dip case are built (Y1, Y7,
+       Y8) and hold the figure, 49,970 e/mV at tt against at most 50. The
+       input stage moves to a rail that is quiet against vss (Y2, Y3, Y9),
+       which is not built yet, and signoff/pending lists both rows
+     - supply_rejection at tt in the CI run named in the README
    * - X2
      - With en and rst_n high while vdd ramps in 100 us, the sequence runs by
        count from en, so hold opens and the replica is timed before the
@@ -503,7 +503,148 @@ at charges it was not fitted on, wakes interrupted by en and rst_n, and a
 
 Three cases of the same review needed no change. With en low during hold or
 rst_n low during the settle, the whole wake restarts and ready rises 40.25 us
-after the last release, with charges after ready within 1.2 mV and 0.38% of
+(45.25 us since section 10) after the last release, with charges after ready within 1.2 mV and 0.38% of
 their final values. A 50 fC charge recovers within 1 mV 12.4 us later and
 latches nothing. The tuning comparator's pulse of 25 to 35 ns as tune rises
 (M5) reaches no count.
+
+9. Review of the supply and macro plan
+======================================
+
+The plan's sections on the supply, the pixel's return and power-up were
+reviewed before any of that work. The findings that the quiet rail and its
+benches answer are listed below. The supply monitor and power-up (Y4, Y10)
+and the drawn macro (Y5, Y6) belong to later work and stand in
+signoff/pending (power_up, macro_blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Y1
+     - A rejection target of 350 e/mV, set 40 dB below the first channel,
+       lets a 10 mV dip add 3,500 e at 2 nA, seven times the linearity
+       limit of 1% of full scale (500 e)
+     - serious
+     - both figures come from the linearity row. The dip's largest
+       excursion is held at 500 e and the rejection at 50 e/mV on every
+       supply pin, worst from 1 kHz to 10 MHz, aiming at 25. The rows
+       supply_rejection and supply_dip are in signoff/mudex.toml and listed
+       in signoff/pending until the rail is built
+     - supply_rejection at every corner in the CI run named in the README
+       (49,970 e/mV and 212,300 e at tt)
+   * - Y2
+     - A rail set against vss has no headroom at ss_cold. At 1.70 V, Vin is
+       0.593 V, vgf 0.191 V and out2 0.363 V at 8 fC, and a rail 0.16 V
+       below vdd puts vgf's buffer sink in triode and out2 under 0.3 V
+     - blocker
+     - open. The rail is to be vdd filtered below about 100 Hz less a small
+       fixed drop, with its filter bypassed while hold is closed, and make
+       op is to show the column at ss_cold and 1.70 V with it first
+     - not run
+   * - Y3
+     - The rail's noise reaches in through the 5.5 pF that does not move
+       with it. 149.3 e at ss_hot leaves 57 e under 160 e, about
+       1.8 nV/rtHz at the rail, which competes with the 222 uA left under
+       1.7 mW
+     - serious
+     - open. The noise bench is to print the rail's share as a density at
+       the rail and in electrons, and the power row holds before the 160 e
+       goal
+     - not run
+   * - Y7
+     - Ct delivers 3.51 to 4.55 fC for a nominal 4 fC at the passive
+       corners, so a rejection referred to a charge through Ct is off by up
+       to 14%
+     - minor
+     - the figure is referred to 4 fC from the pixel model's current source
+       in the same deck, at the same operating point
+     - tests/test_rejection.py; supply_rejection at every corner
+   * - Y8
+     - A row for each supply pin cannot be written before the pins are
+       chosen
+     - minor
+     - one figure, worst over every supply pin, with each pin's figure and
+       the frequency of its worst printed beside it. A new pin is one more
+       entry in benches/rejection_run.py, which refuses to run when the
+       decks and its list disagree
+     - tests/test_rejection.py (unequal pins in both orders)
+   * - Y9
+     - With the input device, the vref replica and its capacitors and vgf's
+       replica on an ideal source, 431 e/mV remain at tt through the hold
+       dummy, whose gate carries hold_n at vdd
+     - serious
+     - open. Scratch runs at tt and 2 nA on commit 56592aa, with parts of
+       the channel on an ideal source at vdd less 0.1 V, show where the rail
+       must reach: the core alone leaves 3,650 e/mV, the core with the two
+       replicas, their filter capacitors and the hold drivers 3,190 e/mV
+       (through the rest of the bias block, whose lines and vgf buffer stay
+       on vdd), and the core, the whole bias block and every driver of the
+       core's controls 1.85 e/mV. The shaper, the follower and the tuning
+       block then barely matter. The rail therefore feeds the core, the bias
+       block and those drivers, about 610 uA at tt
+     - the scratch runs named here, outside CI
+
+10. Review of the channel's repairs
+===================================
+
+The antenna diodes, the leak reader and the model as stages were reviewed
+with a CI run on a clean clone and the model against transistor runs at
+charges that it was not fitted on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Z1
+     - CI's time depends on the machine. One commit took 14.6 min and
+       81 CPU-min on one machine of 8 cores and 33 min and 200 CPU-min on
+       another, where the wake bench held some 80 CPU-min (six runs of
+       126 us at a 5 ns step with the sequencer in d_cosim at each corner)
+     - serious
+     - the wake deck stops two charges after ready, with a largest step of
+       20 ns and the clock stopped 28 cycles after ready, and takes its
+       final baseline and gain from a static reference at its code with the
+       same mismatch draws (benches/wake_run.py). Against that reference
+       ready was early at ss_cold (doc/failures.rst, section 11.1), so
+       ready's count went from 280 to 330 cycles after hold. The whole
+       126 us wake lies 0.95 to 2.1 mV and 0.50 to 1.16% from the reference
+       at its last two charges, because out1 and the bias filters settle
+       over milliseconds after the wake
+     - make wake-record (doc/wake_record.txt); the wake bench took 33.0 and
+       14.7 CPU-min at commits 050f520 and a75863e, back to back on one
+       machine of 8 cores (signoff sim signoff/mudex.toml wake -j 8)
+   * - Z2
+     - At ss_hot the model's recovery fit sits at its bound (1000 us), and
+       6 us after the peak of a 1.3 fC pulse the model is 1.47 points of the
+       peak off, against 0.62 at 4 fC
+     - minor
+     - open. The recovery is to be refitted once the rail changes the wake,
+       with a fit that fails or says so at a bound and the tail printed at
+       a second, small charge. signoff/pending lists it (model_recovery)
+     - not run
+   * - Z3
+     - Magic's extraction counts the metal-4 to metal-3 overlap above each
+       MIM, which the MIM's top plate shields in silicon (13.63 fF beside
+       the kit's 12.1 by 12.1 um cell), so every drawn MIM reads 4.5% high,
+       the extracted gain about 4.4% low, and the function bench printed
+       5.27 fC for its 4 fC step at tt, the whole test line's load
+     - minor
+     - signoff's extraction cannot be changed, so signoff/pending keeps a
+       'tool:' row (core_mim_extraction). ``make mim`` extracts the kit's
+       cell alone in CI and fails when the figure moves more than 10% from
+       that row's. The function bench prints the charge through the
+       capacitance between test and in (4.19 fC at tt), from the netlist it
+       simulated and a copy of Ct at the corner
+     - make mim (13.63 fF) and the function bench at every corner in the
+       CI run named in the README
