@@ -51,6 +51,14 @@ SLOPE_WINDOW = 2e-6
 LOOPS = ["csa", "csa", "csa", "int", "sk", "ref", "vgf"]
 # The core bench opens only the charge amplifier's loop.
 CORE_LOOPS = ["csa"]
+# Loops of the rail bench, in the order of its injections: the shunt, the
+# pass device's copy and the servo.
+RAIL_LOOPS = ["shunt", "mirror", "trim"]
+# Frequencies at which the rail bench reports the rejection and the noise at
+# vq, and the band in which it seeks the worst rejection.
+REJECTION_POINTS = [("1k", 1e3), ("10k", 1e4), ("100k", 1e5), ("1m", 1e6), ("10m", 1e7)]
+NOISE_POINTS = [("1k", 1e3), ("10k", 1e4), ("100k", 1e5), ("1m", 1e6)]
+REJECTION_BAND = (1e3, 1e7)
 
 ELECTRON_FC = 1.602176634e-4
 # Sources listed by the noise bench, largest first
@@ -614,8 +622,51 @@ def core_loop(folder):
     return loop_margins(folder, CORE_LOOPS)
 
 
+# -----------------------------------------------------------------------------
+# Quiet rail
+# -----------------------------------------------------------------------------
+
+def log_value_at(frequency, values, target):
+    """Log-log interpolation of a positive spectrum at one frequency."""
+    if any(value <= 0 for value in values) or any(f <= 0 for f in frequency):
+        raise MeasureError("a spectrum to interpolate on log scales must be positive")
+    logs = [math.log(value) for value in values]
+    return math.exp(value_at([math.log(f) for f in frequency], logs, math.log(target)))
+
+
+def rejection_figures(frequency, gain):
+    """Rejection of the supply at vq in dB at each point and at its worst in the band.
+
+    `gain` is vq over the supply's ripple. The worst is the largest gain among
+    the swept frequencies of REJECTION_BAND.
+    """
+    magnitude = [abs(value) for value in gain]
+    figures = [(f"rej_{name}_db", -20 * math.log10(log_value_at(frequency, magnitude, point)))
+               for name, point in REJECTION_POINTS]
+    band = [(value, f) for f, value in zip(frequency, magnitude)
+            if REJECTION_BAND[0] <= f <= REJECTION_BAND[1]]
+    if not band:
+        raise MeasureError("no swept frequency lies in the rejection band")
+    worst, where = max(band)
+    if worst <= 0:
+        raise MeasureError("the supply does not reach vq at all, so the sweep is broken")
+    figures.append(("rej_worst_db", -20 * math.log10(worst)))
+    figures.append(("rej_worst_khz", where / 1e3))
+    return figures
+
+
+def rail(folder):
+    """Rejection and noise at vq, and the phase margins of the rail's loops."""
+    frequency, (gain,) = read_complex(os.path.join(folder, "rejection.txt"), 1)
+    figures = rejection_figures(frequency, gain)
+    frequency, (density,) = read_wrdata(os.path.join(folder, "noise.txt"), 1)
+    for name, point in NOISE_POINTS:
+        figures.append((f"noise_{name}_nv", log_value_at(frequency, density, point) * 1e9))
+    return figures + loop_margins(folder, RAIL_LOOPS)
+
+
 BENCHES = {"core_loop": core_loop, "function": function, "hit": hit, "leak": leak, "loop": loop,
-           "noise": noise, "wake": wake}
+           "noise": noise, "rail": rail, "wake": wake}
 
 
 def main(arguments):

@@ -572,3 +572,112 @@ def test_tian_probes_give_the_return_ratio(tmp_path):
         total = 1 / (1 / output_impedance + 1 / (10e3 + input_impedance))
         expected = 1e-3 * total * input_impedance / (10e3 + input_impedance)
         assert measure.loop_gain(y, x, i) == pytest.approx(expected, rel=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Quiet rail
+# -----------------------------------------------------------------------------
+
+def rail_frequencies():
+    # 20 points a decade from 100 Hz to 100 MHz, as the rail deck sweeps
+    return [10 ** (2 + k / 20) for k in range(121)]
+
+
+def loop_with_pole(frequency, second):
+    s = 1j * frequency
+    return 1000 / ((1 + s / 1e3) * (1 + s / second))
+
+
+def write_rail_case(folder, gain, density, seconds=(1e6, 2e6, 4e6)):
+    with open(folder / "rejection.txt", "w") as handle:
+        for f in rail_frequencies():
+            value = gain(f)
+            handle.write(f"{f} {value.real} {value.imag}\n")
+    with open(folder / "noise.txt", "w") as handle:
+        for f in rail_frequencies():
+            handle.write(f"{f} {density(f)}\n")
+    loop_frequency = [10 ** (3 + k / 40) for k in range(241)]
+    with open(folder / "loop_v.txt", "w") as voltages, open(folder / "loop_i.txt", "w") as currents:
+        for f in loop_frequency:
+            fields, ones = [], []
+            for second in seconds:
+                loop = loop_with_pole(f, second)
+                forward, ret = 1 / (1 + loop), -loop / (1 + loop)
+                fields += [f, forward.real, forward.imag, f, ret.real, ret.imag]
+                ones += [f, 1, 0]
+            voltages.write(" ".join(str(x) for x in fields) + "\n")
+            currents.write(" ".join(str(x) for x in ones) + "\n")
+
+
+def high_pass_leak(frequency):
+    # -60 dB above 1 MHz, falling 20 dB a decade below it
+    s = 1j * frequency / 1e6
+    return 1e-3 * s / (1 + s)
+
+
+def white_and_flicker(frequency):
+    # 2 nV/rtHz white with its 1/f corner at 100 kHz
+    return 2e-9 * math.sqrt(1 + 1e5 / frequency)
+
+
+def test_rail_reads_rejection_noise_and_each_loop(tmp_path):
+    write_rail_case(tmp_path, high_pass_leak, white_and_flicker)
+    figures = dict(measure.rail(tmp_path))
+    assert figures["rej_1k_db"] == pytest.approx(120, abs=0.01)
+    assert figures["rej_1m_db"] == pytest.approx(60 + 10 * math.log10(2), abs=0.01)
+    assert figures["rej_10m_db"] == pytest.approx(60 + 10 * math.log10(1.01), abs=0.01)
+    assert figures["rej_worst_db"] == pytest.approx(figures["rej_10m_db"])
+    assert figures["rej_worst_khz"] == pytest.approx(1e4)
+    assert figures["noise_1k_nv"] == pytest.approx(2 * math.sqrt(101), rel=1e-3)
+    assert figures["noise_1m_nv"] == pytest.approx(2 * math.sqrt(1.1), rel=1e-3)
+    # the later second pole leaves the larger margin, in the deck's order of loops
+    margins = [figures[f"pm_{name}_deg"] for name in measure.RAIL_LOOPS]
+    assert margins[0] < margins[1] < margins[2]
+    expected = 180 - math.degrees(math.atan(0.786e6 / 1e3)) - math.degrees(math.atan(0.786))
+    assert margins[0] == pytest.approx(expected, abs=0.3)
+
+
+@pytest.mark.parametrize("gain, worst_khz", [
+    (lambda f: 1e-3 / (1 + 1j * f / 1e3), 1.0),
+    (high_pass_leak, 1e4),
+    (lambda f: 1e-4 + 1e-3 / (1 + 1j * (f / 1e5 - 1e5 / f) * 3), 100.0),
+])
+def test_rail_worst_rejection_is_the_largest_leak_in_the_band(tmp_path, gain, worst_khz):
+    # Below 1 kHz the leak is larger still, and is left out.
+    write_rail_case(tmp_path, lambda f: gain(f) * (10 if f < 1e3 else 1), white_and_flicker)
+    figures = dict(measure.rail(tmp_path))
+    assert figures["rej_worst_khz"] == pytest.approx(worst_khz)
+    assert figures["rej_worst_db"] == pytest.approx(-20 * math.log10(abs(gain(worst_khz * 1e3))), abs=1e-6)
+    assert figures["rej_worst_db"] <= min(value for name, value in figures.items()
+                                          if name.startswith("rej_") and name.endswith("_db"))
+
+
+def test_rail_without_its_noise_fails(tmp_path):
+    write_rail_case(tmp_path, high_pass_leak, white_and_flicker)
+    os.remove(tmp_path / "noise.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.rail(tmp_path)
+
+
+def test_rail_garbled_rejection_fails(tmp_path):
+    write_rail_case(tmp_path, high_pass_leak, white_and_flicker)
+    with open(tmp_path / "rejection.txt", "a") as handle:
+        handle.write("1e9 nan 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.rail(tmp_path)
+
+
+def test_rail_noise_sweep_that_stops_short_of_1_mhz_fails(tmp_path):
+    write_rail_case(tmp_path, high_pass_leak, white_and_flicker)
+    with open(tmp_path / "noise.txt") as handle:
+        kept = [line for line in handle if float(line.split()[0]) < 5e5]
+    with open(tmp_path / "noise.txt", "w") as handle:
+        handle.writelines(kept)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.rail(tmp_path)
+
+
+def test_rail_zero_noise_density_fails(tmp_path):
+    write_rail_case(tmp_path, high_pass_leak, lambda f: white_and_flicker(f) if f < 5e5 else 0.0)
+    with pytest.raises(measure.MeasureError, match="positive"):
+        measure.rail(tmp_path)
