@@ -82,11 +82,11 @@ xcomp_c     vq         comp       vq         vq         sky130_fd_pr__pfet_01v8_
 *------------------------------------------------------------------------------
 * Servo
 *------------------------------------------------------------------------------
-* The servo adds to the copy's current until the shunt carries 40 uA, so that
+* The servo adds to the copy's current until the shunt carries 30 uA, so that
 * the pass device follows the load. Hold presets it from the sink gate, near
 * the most that the pass device can give at the slowest corner.
 xsense      trim       shunt_amp  vss        vss        sky130_fd_pr__nfet_01v8     w=1    l=1  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ one finger of the shunt
-xsource_t   trim       bias_p     vdd        vdd        sky130_fd_pr__pfet_01v8     w=12.8 l=4  nf=1  ad=3.712  as=3.712  pd=26.18  ps=26.18  $ 2 uA, holds the shunt near 40 uA
+xsource_t   trim       bias_p     vdd        vdd        sky130_fd_pr__pfet_01v8     w=9.6  l=4  nf=1  ad=2.784  as=2.784  pd=19.78  ps=19.78  $ 1.5 uA, holds the shunt near 30 uA
 xtrim       copy       trim_amp   vss        vss        sky130_fd_pr__nfet_01v8     w=12   l=20 nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16  $ adds to the copy's current
 xpreset_n   trim       hold       sink_gate  vss        sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum, low leakage
 xpreset_p   trim       hold_n     sink_gate  vdd        sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum, low leakage
