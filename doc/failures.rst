@@ -451,3 +451,19 @@ which the charge's integral picks up differently with each run's time steps.
 Every step of the wake and of its reference drives the same line, so the
 wake's gains are now taken per volt of the test step, which compares them
 exactly.
+
+11.3 Quiet rail locked at the wake and too noisy in the channel
+---------------------------------------------------------------
+The rail's first cut meets its block bench, where its bias comes from vdd.
+Wired into a scratch copy of the channel, with the core, the bias block and
+the hold drivers on it, the channel gives 42.2 e/mV and 224 e at tt, but the
+wake from sleep fails: the set point sits low asleep, so when bias_en rises
+the follower pulls vq to about 0.74 V at once, the bias block on vq cannot
+start there, ib_rail stays at zero and the set point never charges. The
+function bench read no pulse at tt. The static benches at tt hold their rows,
+but ENC rises from about 135 e to 188.6 e, because the rail's noise (about
+6 nV/rtHz at 100 kHz with a 1/f corner near 60 kHz) reaches in through the
+pixel's capacitance. The rail therefore stays out of the channel. It needs
+a start that holds the pass device on and the shunt off until the set point
+is up, or a set point that starts high, and a quieter follower within the
+power row.
