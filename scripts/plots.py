@@ -23,6 +23,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 
 import measure  # noqa: E402
+import rejection  # noqa: E402
+import rejection_run  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 PLOT_CHARGE_FC = 4.0
@@ -119,6 +121,28 @@ def wake_sequence(spec, label, output):
     plt.close(figure)
 
 
+def supply_rejection(spec, label, output):
+    """Output per mV of ripple on each supply pin, in electrons, at 2 nA."""
+    figure, axes = plt.subplots(figsize=(WIDTH, HEIGHT), dpi=DPI)
+    for pin in rejection_run.SUPPLY_PINS:
+        for corner in CORNERS:
+            folder = run_folder(spec, "supply_rejection", corner)
+            per_electron = rejection.volts_per_electron(os.path.join(folder, f"charge_{pin}_2n.txt"))
+            frequency, (response,) = measure.read_complex(os.path.join(folder, f"ripple_{pin}_2n.txt"), 1)
+            axes.loglog(frequency, [abs(value) * 1e-3 / per_electron for value in response],
+                        linewidth=0.8, label=f"{pin}, {corner}")
+    axes.axhline(50, color="black", linestyle="--", linewidth=0.8, label="limit")
+    axes.set_xlim(rejection.BAND_LOW_HZ, rejection.BAND_HIGH_HZ)
+    axes.set_xlabel("ripple frequency (Hz)")
+    axes.set_ylabel("output per mV of ripple (e)")
+    axes.set_title(f"Supply rejection at 2 nA, input-referred ({label})", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(output, "supply_rejection.png"), metadata=METADATA)
+    plt.close(figure)
+
+
 def record_tables(path):
     """Commit line and the numeric rows under each numbered section."""
     sections, commit, current = {}, None, None
@@ -183,6 +207,7 @@ def main(arguments):
         pulse_shapes(spec, label, output)
         gain_and_linearity(spec, label, output)
         wake_sequence(spec, label, output)
+        supply_rejection(spec, label, output)
         leakage(RECORDS, output)
     except measure.MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
