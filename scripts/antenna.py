@@ -18,9 +18,10 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
+
+import magic_batch
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 POINT = r"\((-?\d+) (-?\d+)\)"
@@ -132,20 +133,9 @@ def check(gds, rcfile, script, work, magic="magic", timeout=1800):
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     environment = dict(os.environ, ANTENNA_GDS=os.path.abspath(gds), ANTENNA_CELL=cell)
-    command = [magic, "-dnull", "-noconsole", "-rcfile", os.path.abspath(rcfile), os.path.abspath(script)]
-    try:
-        result = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                timeout=timeout)
-    except FileNotFoundError:
-        raise AntennaError(f"no {magic} to run") from None
-    except subprocess.TimeoutExpired:
-        raise AntennaError(f"Magic ran past {timeout} s") from None
-    with open(os.path.join(folder, "antenna.log"), "w") as handle:
-        handle.write(result.stdout)
-    if result.returncode != 0:
-        raise AntennaError(f"Magic exited with status {result.returncode}")
-    return result.stdout, cell
+    printed = magic_batch.run(rcfile, script, folder, environment, "antenna.log", AntennaError,
+                              magic=magic, timeout=timeout)
+    return printed, cell
 
 
 # -----------------------------------------------------------------------------

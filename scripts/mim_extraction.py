@@ -21,9 +21,10 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
+
+import magic_batch
 
 ROW = "core_mim_extraction"
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
@@ -138,21 +139,10 @@ def extract(rcfile, script, work, magic="magic", timeout=300):
     shutil.rmtree(work, ignore_errors=True)
     os.makedirs(work)
     environment = dict(os.environ, MIM_SIDE=f"{SIDE_UM:g}")
-    command = [magic, "-dnull", "-noconsole", "-rcfile", os.path.abspath(rcfile), os.path.abspath(script)]
-    try:
-        result = subprocess.run(command, cwd=work, env=environment, stdin=subprocess.DEVNULL,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                timeout=timeout)
-    except FileNotFoundError:
-        raise ExtractionError(f"no {magic} to run") from None
-    except subprocess.TimeoutExpired:
-        raise ExtractionError(f"Magic ran past {timeout} s") from None
-    with open(os.path.join(work, "mim.log"), "w") as handle:
-        handle.write(result.stdout)
-    if result.returncode != 0:
-        raise ExtractionError(f"Magic exited with status {result.returncode}")
+    printed = magic_batch.run(rcfile, script, work, environment, "mim.log", ExtractionError,
+                              magic=magic, timeout=timeout)
 
-    lines = [line.strip() for line in result.stdout.splitlines()]
+    lines = [line.strip() for line in printed.splitlines()]
     errors = [line for line in lines if re.match(r"error", line, re.I)]
     if errors:
         raise ExtractionError(f"Magic reports '{errors[0]}'")
