@@ -109,9 +109,7 @@ def main(arguments):
     except (tuned_run.RunError, measure.MeasureError) as error:
         print(f"rejection_run: {error}", file=sys.stderr)
         return 1
-    print(f"code = {code}")
-    for name, value in results:
-        print(f"{name} = {value:.6g}")
+    tuned_run.report(code, results)
     return 0
 
 

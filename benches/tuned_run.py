@@ -163,6 +163,13 @@ def tuned_code(printed):
     return int(value)
 
 
+def report(code, figures):
+    """Prints the code and each figure as "name = number"."""
+    print(f"code = {code}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
 def main(arguments):
     if len(arguments) != 2 or arguments[1] not in measure.BENCHES:
         print("usage: tuned_run.py DECK BENCH", file=sys.stderr)
@@ -176,9 +183,7 @@ def main(arguments):
     except (RunError, measure.MeasureError) as error:
         print(f"tuned_run: {error}", file=sys.stderr)
         return 1
-    print(f"code = {code}")
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    report(code, figures)
     return 0
 
 

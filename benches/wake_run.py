@@ -47,9 +47,7 @@ def main(arguments):
     except (tuned_run.RunError, measure.MeasureError) as error:
         print(f"wake_run: {error}", file=sys.stderr)
         return 1
-    print(f"code = {code}")
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    tuned_run.report(code, figures)
     return 0
 
 
