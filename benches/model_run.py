@@ -38,6 +38,10 @@ CHANNEL_DECK = "benches/model/channel.sp"
 NOISE_DECK = "benches/noise.sp"
 # End of the front run at 10 pA, for the shaper's replay
 REPLAY_STOP = "89u"
+# A charge of the channel run found by its source lies within a time step of
+# the model's instant
+CHARGE_TIMING = 0.05e-6
+CHARGE_SHARE = 0.01
 
 
 def log_value(folder, run, name):
@@ -68,7 +72,7 @@ def replay(corner, code, time, out2):
 
 def read_channel(folder):
     """Time, out, charges, en rise and hold release of the whole-channel run."""
-    time, (out, charge, _, enable, hold) = measure.read_wrdata(os.path.join(folder, "channel.txt"), 5)
+    time, (out, charge, ready, enable, hold) = measure.read_wrdata(os.path.join(folder, "channel.txt"), 5)
     found = measure.pulses(time, charge, measure.PIXEL_SIEMENS)
     if len(found) != 1:
         raise measure.MeasureError(f"{len(found)} charges in the channel run, expected 1")
@@ -76,7 +80,18 @@ def read_channel(folder):
     released = model_fit.falling_edge(time, hold)
     if not enabled < released < found[0][0]:
         raise measure.MeasureError("the channel run does not release hold between the wake and its charge")
+    if not measure.rising_edge(time, ready, after=released) < found[0][0]:
+        raise measure.MeasureError("the channel run's charge comes before ready")
+    check_charges(found, [(model_fit.AGREEMENT_NS, model_fit.AGREEMENT_FC)])
     return time, out, found, enabled, released
+
+
+def check_charges(found, charges):
+    """The channel run's charges must be the model's, as (start ns, fC)."""
+    for (start, _, delivered), (model_start, model_fc) in zip(found, charges):
+        if abs(start - 1e-9 * model_start) > CHARGE_TIMING or abs(delivered / model_fc - 1) > CHARGE_SHARE:
+            raise measure.MeasureError(f"the channel run's charge of {delivered:.4g} fC at {1e6 * start:.4g} us "
+                                       f"is not the model's {model_fc:g} fC at {1e-3 * model_start:g} us")
 
 
 def fit_corner(corner):

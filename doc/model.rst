@@ -207,7 +207,7 @@ with no arguments. The runs are the following.
      - SLEEP_V
    * - channel
      - whole channel, RTL sequencer in d_cosim
-     - wake at 1 us, 4 fC from the pixel at 45 us
+     - wake at 1 us, 4 fC from the pixel at 50 us, after ready
      - HOLD_V, RECOVERY_MV, RECOVERY_US, and the transistor side of every
        comparison
    * - noise
@@ -379,7 +379,8 @@ RC_FACTOR models a replica that no longer matches its channel.
 
 The model bench compiles the model with the fit and drives it with the
 stimulus of the whole-channel run: a wake at 1 us and 4 fC from the pixel's
-current source at 45 us, at 10 pA. Both pulses are read the same way. The
+current source at 50 us, at 10 pA. ready rises 45.25 us after en, so the
+charge comes 3.75 us after ready. Both pulses are read the same way. The
 peak is the lowest output after the charge against the mean over 0.5 us
 before it, and agree_pct is the magnitude of (model peak / channel peak -
 1) x 100. The peak instant is the vertex of a least-squares parabola through

@@ -140,8 +140,8 @@ def test_integrator_curvature_is_read_from_the_peaks_of_the_train():
 
 def test_recovery_fit_recovers_offset_and_decay_of_either_sign():
     follower = {"gain": 0.96, "tau": 10e-9}
-    release, charge = 13e-6, 45e-6
-    instants = model_fit.grid(0.0, 46e-6, 50e-9)
+    release, charge = 13.25e-6, 50e-6
+    instants = model_fit.grid(0.0, 51e-6, 50e-9)
     for offset in (-2e-3, 3e-3):
         gain = model_fit.recovery_gain(20e-6, BACK, follower)
         out = [1.3 - gain * offset * math.exp(-(t - release) / 20e-6) for t in instants]
@@ -265,15 +265,15 @@ def test_parabola_vertex_and_falling_edge():
 # -----------------------------------------------------------------------------
 
 def test_stimulus_carries_the_charge():
-    points = model_fit.stimulus(10e-12, [(45000.0, 4.0)], stop_ns=55000.0)
+    points = model_fit.stimulus(10e-12, [(50000.0, 4.0)], stop_ns=60000.0)
     area = sum((b[0] - a[0]) * 1e-9 * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
-    assert (area - 10e-12 * 55e-6) * 1e15 == pytest.approx(4.0, rel=1e-6)
-    assert points[-1] == (55000.0, 10e-12, 1)
+    assert (area - 10e-12 * 60e-6) * 1e15 == pytest.approx(4.0, rel=1e-6)
+    assert points[-1] == (60000.0, 10e-12, 1)
 
 
 def test_overlapping_stimulus_fails():
     with pytest.raises(model_fit.FitError):
-        model_fit.stimulus(10e-12, [(45000.0, 4.0), (45050.0, 4.0)])
+        model_fit.stimulus(10e-12, [(50000.0, 4.0), (50050.0, 4.0)])
 
 
 def test_garbled_or_missing_model_wave_fails(tmp_path):
@@ -294,7 +294,11 @@ TT = {"RC_FACTOR": 1.0, "TAU_CSA_NS": 30.0, "RESET_LOW_MV": 80.0, "RESET_HIGH_MV
       "SLEEP_V": 0.38, "HOLD_V": 0.56, "RECOVERY_MV": 0.0, "RECOVERY_US": 20.0, "BIAS_START_US": 0.7}
 
 
-def model_run(tmp_path, charges=((45000.0, 4.0),), stop_ns=60000.0, **changes):
+CHARGE = model_fit.AGREEMENT_NS * 1e-9
+
+
+def model_run(tmp_path, charges=((model_fit.AGREEMENT_NS, 4.0),), stop_ns=model_fit.AGREEMENT_NS + 15000.0,
+              **changes):
     parameters = dict(TT, **changes)
     vvp = model_fit.compile_model(ROOT, str(tmp_path), PDK_ROOT, parameters)
     points = model_fit.stimulus(10e-12, list(charges), stop_ns=stop_ns)
@@ -305,8 +309,10 @@ def chain(tmp_path, **changes):
     """The model's pulse beside the stage responses stepped here."""
     parameters = dict(TT, **changes)
     time, out, ready, _ = model_run(tmp_path, **changes)
-    instants = model_fit.grid(44e-6, 59e-6)
-    current = [value - 10e-12 for value in box(instants, 45e-6, 4.0)]
+    instants = model_fit.grid(CHARGE - 1e-6, CHARGE + 14e-6)
+    # The model samples the ramp's 10 ns edge at its end, one step after the
+    # charge starts. Half a step keeps the box clear of rounding on the grid.
+    current = [value - 10e-12 for value in box(instants, CHARGE + STEP / 2, 4.0)]
     tap = 0.76 + 0.08 * 3
     ri = parameters["RI_MOHM"] * 1e6 * tap
     fall2 = model_fit.front_response(current, 30e-9, 90e-9, ri * parameters["CI_FF"] * 1e-15, 20 * ri)
@@ -316,9 +322,9 @@ def chain(tmp_path, **changes):
 
 def test_model_steps_as_the_fitted_stages(tmp_path):
     time, out, _, instants, expected = chain(tmp_path)
-    amplitude, peak, _ = model_fit.pulse_shape(time, out, 45e-6, time[-1])
+    amplitude, peak, _ = model_fit.pulse_shape(time, out, CHARGE, time[-1])
     assert amplitude == pytest.approx(max(expected), rel=0.005)
-    assert peak == pytest.approx(instants[expected.index(max(expected))] - 45e-6, abs=20e-9)
+    assert peak == pytest.approx(instants[expected.index(max(expected))] - CHARGE, abs=20e-9)
     # N Cf / Ci = 6.67 and 1/Cf give about 22 mV/fC at out2 before the shaping
     assert max(expected) / 4.0 == pytest.approx(19.3e-3, rel=0.05)
 
@@ -327,33 +333,34 @@ def test_levels_asleep_in_hold_and_ready(tmp_path):
     time, out, ready, _ = model_run(tmp_path)
     assert out[time.index(min(time, key=lambda t: abs(t - 0.9e-6)))] == pytest.approx(0.38)
     assert out[time.index(min(time, key=lambda t: abs(t - 10e-6)))] == pytest.approx(0.56)
-    assert out[time.index(min(time, key=lambda t: abs(t - 44e-6)))] == pytest.approx(1.3, abs=1e-3)
+    assert out[time.index(min(time, key=lambda t: abs(t - (CHARGE - 1e-6))))] == pytest.approx(1.3, abs=1e-3)
     # ready follows en by 45.25 us, as in the wake bench
     raised = next(t for t, r in zip(time, ready) if r)
     assert raised - 1e-6 == pytest.approx(45.25e-6, abs=0.1e-6)
+    assert raised < CHARGE
 
 
 def test_replica_picks_the_code_that_sets_the_taps(tmp_path):
     # The poles that no tap sets are made short, so the peak moves with the taps alone.
     short = {"TAU_CSA_NS": 1.0, "TAU_AMP_NS": 1.0, "TAU_OUT_NS": 1.0, "TAU_FOLLOWER_NS": 1.0}
     time, out, _, _ = model_run(tmp_path, **short)
-    _, nominal, _ = model_fit.pulse_shape(time, out, 45e-6, time[-1])
+    _, nominal, _ = model_fit.pulse_shape(time, out, CHARGE, time[-1])
     # factor 1.27 takes code 0 and factor 0.76 code 7
     time, out, _, _ = model_run(tmp_path, RC_FACTOR=1.27, **short)
-    _, slow, _ = model_fit.pulse_shape(time, out, 45e-6, time[-1])
+    _, slow, _ = model_fit.pulse_shape(time, out, CHARGE, time[-1])
     time, out, _, _ = model_run(tmp_path, RC_FACTOR=0.76, **short)
-    _, fast, _ = model_fit.pulse_shape(time, out, 45e-6, time[-1])
+    _, fast, _ = model_fit.pulse_shape(time, out, CHARGE, time[-1])
     assert slow / nominal == pytest.approx(0.76, rel=0.02)
     assert fast / nominal == pytest.approx(1.32, rel=0.02)
 
 
 def test_integrator_capacitor_and_sallen_key_gain_reach_the_peak(tmp_path):
     time, out, _, _ = model_run(tmp_path)
-    nominal = model_fit.pulse_shape(time, out, 45e-6, time[-1])[0]
+    nominal = model_fit.pulse_shape(time, out, CHARGE, time[-1])[0]
     time, out, _, _ = model_run(tmp_path, SK_GAIN=6.6)
-    assert model_fit.pulse_shape(time, out, 45e-6, time[-1])[0] == pytest.approx(2 * nominal, rel=1e-3)
+    assert model_fit.pulse_shape(time, out, CHARGE, time[-1])[0] == pytest.approx(2 * nominal, rel=1e-3)
     time, out, _, _ = model_run(tmp_path, CI_FF=1800.0, RI_MOHM=0.575)
-    assert model_fit.pulse_shape(time, out, 45e-6, time[-1])[0] == pytest.approx(nominal / 2, rel=1e-3)
+    assert model_fit.pulse_shape(time, out, CHARGE, time[-1])[0] == pytest.approx(nominal / 2, rel=1e-3)
 
 
 def test_recovery_lifts_or_lowers_the_baseline_after_the_release(tmp_path):

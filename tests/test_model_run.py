@@ -100,17 +100,49 @@ def test_sleep_and_hold_levels_are_read_before_the_wake_and_the_release():
     assert found["model_hold_v"] == pytest.approx(0.545)
 
 
+def source_volts(t, start, fc):
+    """Pixel source of one charge over 100 ns with 10 ns edges, in volts."""
+    edge = min((t - start) / 10e-9, (start + 110e-9 - t) / 10e-9, 1.0)
+    return max(edge, 0.0) * fc * 1e-15 / 100e-9 / measure.PIXEL_SIEMENS
+
+
+def write_channel(path, charges=((50e-6, 4.0),), ready=46.25e-6, released=13.25e-6, stop=60e-6):
+    """A channel run's file: en at 1 us, hold open from `released`, ready
+    from `ready` and charges as (start s, fC)."""
+    with open(path, "w") as handle:
+        for t in model_fit.grid(0.0, stop):
+            volts = sum(source_volts(t, start, fc) for start, fc in charges)
+            row = (1.3, volts, 1.8 if t >= ready else 0.0, 1.8 if t >= 1e-6 else 0.0, 0.0 if t >= released else 1.8)
+            handle.write(" ".join(f"{t:.9e} {value:.9e}" for value in row) + "\n")
+
+
+def test_channel_run_gives_its_charge_and_edges(tmp_path):
+    write_channel(tmp_path / "channel.txt")
+    _, _, found, enabled, released = model_run.read_channel(str(tmp_path))
+    assert len(found) == 1
+    assert found[0][0] == pytest.approx(50e-6, abs=10e-9)
+    assert found[0][2] == pytest.approx(4.0, rel=1e-6)
+    assert enabled == pytest.approx(1e-6, abs=10e-9)
+    assert released == pytest.approx(13.25e-6, abs=10e-9)
+
+
 def test_channel_run_without_a_release_or_a_charge_fails(tmp_path):
-    time, out = channel_like()
-    rows = []
-    for t, value in zip(time, out):
-        charge = 0.04 if 5e-6 <= t < 5.1e-6 else 0.0
-        rows.append((t, value, charge, 0.0, 1.8 if t >= 1e-6 else 0.0, 1.8))
-    with open(tmp_path / "channel.txt", "w") as handle:
-        for row in rows:
-            handle.write(" ".join(f"{row[0]:.9e} {value:.9e}" for value in row[1:]) + "\n")
+    path = tmp_path / "channel.txt"
+    write_channel(path, released=70e-6)
     with pytest.raises(model_fit.FitError):
         model_run.read_channel(str(tmp_path))
-    (tmp_path / "channel.txt").write_text("0 1.3 0 0\n")
+    write_channel(path, charges=())
     with pytest.raises(measure.MeasureError):
         model_run.read_channel(str(tmp_path))
+    path.write_text("0 1.3 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        model_run.read_channel(str(tmp_path))
+
+
+def test_channel_charge_before_ready_or_unlike_the_model_fails(tmp_path):
+    path = tmp_path / "channel.txt"
+    for changes in ({"ready": 51e-6}, {"charges": ((52e-6, 4.0),)}, {"charges": ((50e-6, 4.2),)},
+                    {"charges": ((50e-6, 4.0), (55e-6, 4.0))}):
+        write_channel(path, **changes)
+        with pytest.raises(measure.MeasureError):
+            model_run.read_channel(str(tmp_path))

@@ -21,22 +21,23 @@ Cload      out 0 2p
 * Charge
 * -----------------------------------------------------------------------------
 
-* 4 fC collected over 100 ns at 45 us, after ready, from the pixel's current
-* source, so the charge delivered does not depend on the test capacitor.
-Vcharge charge 0 pwl(0 0 45u 0 45.01u 40m 45.1u 40m 45.11u 0)
+* 4 fC collected over 100 ns at 50 us, after ready (46.25 us), from the
+* pixel's current source, so the charge delivered does not depend on the test
+* capacitor.
+Vcharge charge 0 pwl(0 0 50u 0 50.01u 40m 50.1u 40m 50.11u 0)
 Gcharge in 0 charge 0 1u
 
 .option klu
 
 .control
 save out charge ready en hold_i code0_i code1_i code2_i
-tran 10n 55u
+tran 10n 60u
 wrdata channel.txt v(out) v(charge) v(ready) v(en) v(hold_i)
 
 * code found by the wake's tuning
-meas tran bit0 find v(code0_i) at=55u
-meas tran bit1 find v(code1_i) at=55u
-meas tran bit2 find v(code2_i) at=55u
+meas tran bit0 find v(code0_i) at=60u
+meas tran bit1 find v(code1_i) at=60u
+meas tran bit2 find v(code2_i) at=60u
 let code = (bit0 gt 0.9) + 2 * (bit1 gt 0.9) + 4 * (bit2 gt 0.9)
 echo "code = $&code"
 .endc
