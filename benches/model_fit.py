@@ -47,6 +47,8 @@ PEAK_SPAN = 0.1e-6
 # window of the charge
 RECOVERY_SKIP = 20e-6
 RECOVERY_BOUNDS_US = (1.0, 1000.0)
+# A decay within this share of a bound has run into it
+RECOVERY_BOUND_SHARE = 0.01
 
 
 class FitError(Exception):
@@ -336,8 +338,14 @@ def recovery_gain(tau, back, follower):
 
 
 def fit_recovery(time, out, release, charge, baseline, back, follower):
-    """Offset of out2 at the release of hold (V) and its decay (s), from the
-    channel run's baseline ahead of its charge against the static baseline."""
+    """Offset of out2 at the release of hold (V), its decay (s) and whether
+    the decay sits at a bound of RECOVERY_BOUNDS_US, from the channel run's
+    baseline ahead of its charge against the static baseline.
+
+    A decay at the upper bound leaves a nearly constant offset and one at the
+    lower bound a step that is gone before the fit window. Either is returned
+    rather than refused, so that the model can still be run and compared.
+    """
     start, stop = release + RECOVERY_SKIP, charge - measure.BASELINE_WINDOW
     if stop - start < 2e-6:
         raise FitError(f"only {1e6 * (stop - start):.2g} us of baseline between the release and the charge")
@@ -355,7 +363,9 @@ def fit_recovery(time, out, release, charge, baseline, back, follower):
     best = min(tries, key=lambda value: solve(value)[1])
     low, high = max(low, best - (high - low) / 60), min(high, best + (high - low) / 60)
     log_tau = golden_minimum(lambda value: solve(value)[1], low, high, 40)
-    return solve(log_tau)[0], math.exp(log_tau)
+    decay = math.exp(log_tau)
+    at_bound = any(abs(decay / (1e-6 * bound) - 1) <= RECOVERY_BOUND_SHARE for bound in RECOVERY_BOUNDS_US)
+    return solve(log_tau)[0], decay, at_bound
 
 
 # -----------------------------------------------------------------------------

@@ -120,7 +120,7 @@ def wake_points(corner):
 
 def records(corner):
     """The three records as text, and the figures to print."""
-    code, parameters, _ = model_run.fit_corner(corner)
+    code, parameters, _, _ = model_run.fit_corner(corner)
     vvp = model_fit.compile_model(corner.root, corner.folder,
                                   os.environ.get("PDK_ROOT", "/opt/pdk"), parameters)
     folder = corner.folder

@@ -95,8 +95,9 @@ def check_charges(found, charges):
 
 
 def fit_corner(corner):
-    """The tuned code, the model's parameters at one corner and the
-    whole-channel run, from the tuning run, the block runs and that run."""
+    """The tuned code, the model's parameters at one corner, the
+    whole-channel run and the recovery fit (offset V, decay s, at a bound),
+    from the tuning run, the block runs and that run."""
     folder = corner.folder
     code = tuned_run.tuned_code(corner.run(tuned_run.TUNING_DECK, "tuning"))
     # The model's replica raises tuned at RC_FACTOR x 6.16 us, so the factor
@@ -134,6 +135,8 @@ def fit_corner(corner):
     # hold opens, a large-signal state that no block run reproduces, so the
     # hold level is read from the wake of the whole-channel run.
     _, hold_window = model_fit.level_windows(enabled, released)
+    recovery = model_fit.fit_recovery(channel_time, channel_out, released, channel_found[0][0],
+                                      baseline_low, back, follower)
     levels = {
         "baseline_low": baseline_low,
         "reset_low_mv": log_value(folder, "front", "reset_low_mv"),
@@ -142,12 +145,11 @@ def fit_corner(corner):
         "floor_v": log_value(folder, "swing", "floor_v"),
         "sleep_v": log_value(folder, "levels", "sleep_v"),
         "hold_v": measure.mean_over(channel_time, channel_out, *hold_window),
-        "recovery": model_fit.fit_recovery(channel_time, channel_out, released, channel_found[0][0],
-                                           baseline_low, back, follower),
+        "recovery": recovery[:2],
     }
     parameters = model_fit.fit(code, rc_factor, stages, levels)
     model_fit.write_parameters(parameters, os.path.join(folder, "parameters.txt"))
-    return code, parameters, channel
+    return code, parameters, channel, recovery
 
 
 def noise_enc(corner, code):
@@ -188,7 +190,7 @@ def main(arguments):
         return 2
     try:
         corner = tuned_run.Corner()
-        code, parameters, channel = fit_corner(corner)
+        code, parameters, channel, (_, _, recovery_at_bound) = fit_corner(corner)
         channel_code = log_value(corner.folder, "channel", "code")
 
         vvp = model_fit.compile_model(corner.root, corner.folder,
@@ -208,6 +210,9 @@ def main(arguments):
     for key in model_fit.PARAMETERS:
         print(f"parameter {key} = {parameters[key]:.6g}")
     print(f"enc_e = {enc:.6g}")
+    print(f"recovery_at_bound = {int(recovery_at_bound)}")
+    print(f"recovery_mv = {parameters['RECOVERY_MV']:.6g}")
+    print(f"recovery_us = {parameters['RECOVERY_US']:.6g}")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

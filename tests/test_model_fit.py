@@ -145,9 +145,39 @@ def test_recovery_fit_recovers_offset_and_decay_of_either_sign():
     for offset in (-2e-3, 3e-3):
         gain = model_fit.recovery_gain(20e-6, BACK, follower)
         out = [1.3 - gain * offset * math.exp(-(t - release) / 20e-6) for t in instants]
-        found_offset, decay = model_fit.fit_recovery(instants, out, release, charge, 1.3, BACK, follower)
+        found_offset, decay, at_bound = model_fit.fit_recovery(instants, out, release, charge, 1.3, BACK,
+                                                               follower)
         assert found_offset == pytest.approx(offset, rel=0.01)
         assert decay == pytest.approx(20e-6, rel=0.01)
+        assert not at_bound
+
+
+def test_recovery_fit_reports_a_decay_at_either_bound():
+    follower = {"gain": 0.96, "tau": 10e-9}
+    release, charge = 13.25e-6, 50e-6
+    instants = model_fit.grid(0.0, 51e-6, 50e-9)
+
+    # a long decay inside the bounds is found and not flagged
+    gain = model_fit.recovery_gain(600e-6, BACK, follower)
+    out = [1.3 - gain * 2e-3 * math.exp(-(t - release) / 600e-6) for t in instants]
+    offset, decay, at_bound = model_fit.fit_recovery(instants, out, release, charge, 1.3, BACK, follower)
+    assert (offset, decay, at_bound) == (pytest.approx(2e-3, rel=0.01), pytest.approx(600e-6, rel=0.01), False)
+
+    # a steady offset runs into the upper bound, and is still fitted with its sign
+    for level in (-1e-3, 1e-3):
+        out = [1.3 - level] * len(instants)
+        offset, decay, at_bound = model_fit.fit_recovery(instants, out, release, charge, 1.3, BACK, follower)
+        assert at_bound
+        assert decay == pytest.approx(1e-3, rel=1e-3)
+        # out2's offset through the stages, decayed over the window by about 3%
+        assert offset == pytest.approx(level / model_fit.recovery_gain(1e-3, BACK, follower) * 1.03, rel=0.02)
+
+    # a dip at the start of the window alone runs into the lower bound
+    first = release + model_fit.RECOVERY_SKIP
+    out = [1.3 - (1e-3 if abs(t - first) < 1e-9 else 0.0) for t in instants]
+    _, decay, at_bound = model_fit.fit_recovery(instants, out, release, charge, 1.3, BACK, follower)
+    assert at_bound
+    assert decay == pytest.approx(1e-6, rel=1e-3)
 
 
 def test_recovery_fit_needs_baseline_before_the_charge():
