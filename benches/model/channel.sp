@@ -9,9 +9,12 @@
 
 .param ileak=10p
 
+* The clock stops 28 cycles after ready, as in the short wake run. The
+* sequencer has gated it off by then, and without its edges the time step can
+* grow to 10 ns over the charges.
 Vdd        vdd 0 {vdd}
 Xpixel     in 0 pixel ileak={ileak}
-Xstimulus  clk rst_n en 0 wake_stimulus twake=1u
+Xstimulus  clk rst_n en 0 wake_stimulus twake=1u cycles=490
 Xsequencer clk rst_n en tuned hold_i bias_en_i tune_i code0_i code1_i code2_i ready vdd 0 sequencer
 Xchannel   in test out hold_i bias_en_i tune_i code0_i code1_i code2_i tuned vdd 0 channel
 Rtest      test 0 50
