@@ -603,13 +603,19 @@ def read_model_wave(path):
 
 WAKE_NS = 1000.0
 # Hit charges 12 us apart, once the baseline has recovered from the wake as
-# the channel's static benches find it, and the one charge of the agreement
+# the channel's static benches find it
 HIT_CHARGES_FC = [0.2, 0.5, 1, 2, 4, 6, 8]
 HIT_START_NS = 200000.0
 SPACING_NS = 12000.0
+
+# Agreement charges after ready: 4 fC, on which the rows are judged, then a
+# small charge once that pulse has decayed, read as a record
 AGREEMENT_FC = 4.0
 AGREEMENT_NS = 50000.0
-AGREEMENT_STOP_NS = 60000.0
+SMALL_FC = 1.3
+SMALL_NS = 65000.0
+AGREEMENT_CHARGES = [(AGREEMENT_NS, AGREEMENT_FC), (SMALL_NS, SMALL_FC)]
+AGREEMENT_STOP_NS = 75000.0
 
 
 def found_charges(charges):
@@ -673,8 +679,9 @@ def wake_time(vvp, folder, leak, name):
 
 
 def agreement_run(vvp, folder, leak):
-    """Model waveform of 4 fC after the wake, as the channel run drives it."""
-    points = stimulus(leak, [(AGREEMENT_NS, AGREEMENT_FC)], stop_ns=AGREEMENT_STOP_NS)
+    """Model waveform of the agreement charges after the wake, as the channel
+    run drives it."""
+    points = stimulus(leak, AGREEMENT_CHARGES, stop_ns=AGREEMENT_STOP_NS)
     time, out, _, _ = run_model(vvp, points, folder, "model_agree")
     return time, out
 

@@ -12,11 +12,14 @@ the core (with the bias block) answers pixel charges at 10 pA and 2 nA, the
 shaper and buffer replay its out2, the bias block starts from its enable, the
 shaper's swing is swept and the channel sleeps. Each stage of the model is
 fitted to the run that holds it. One whole-channel run, woken by the
-sequencer, takes 4 fC from the pixel's current source at 10 pA, and gives
-the level during hold and the baseline's recovery ahead of its charge. The
-model is driven by the same stimulus and compared with it on peak, peak
-time, tail, and the output asleep and during hold. The noise deck gives the
-ENC of the corner for the model's noise.
+sequencer, takes 4 fC and then 1.3 fC from the pixel's current source at
+10 pA, and gives the level during hold and the baseline's recovery ahead of
+its first charge. The model is driven by the same stimulus and compared with
+it on peak, peak time and tail at each charge, and on the output asleep and
+during hold. The rows judge the 4 fC figures, and the small_ figures of
+1.3 fC are records. recovery_at_bound is 1 when the recovery's decay sits at
+a bound of its search. The noise deck gives the ENC of the corner for the
+model's noise.
 """
 
 import os
@@ -74,15 +77,16 @@ def read_channel(folder):
     """Time, out, charges, en rise and hold release of the whole-channel run."""
     time, (out, charge, ready, enable, hold) = measure.read_wrdata(os.path.join(folder, "channel.txt"), 5)
     found = measure.pulses(time, charge, measure.PIXEL_SIEMENS)
-    if len(found) != 1:
-        raise measure.MeasureError(f"{len(found)} charges in the channel run, expected 1")
+    if len(found) != len(model_fit.AGREEMENT_CHARGES):
+        raise measure.MeasureError(f"{len(found)} charges in the channel run, "
+                                   f"expected {len(model_fit.AGREEMENT_CHARGES)}")
     enabled = measure.rising_edge(time, enable)
     released = model_fit.falling_edge(time, hold)
     if not enabled < released < found[0][0]:
         raise measure.MeasureError("the channel run does not release hold between the wake and its charge")
     if not measure.rising_edge(time, ready, after=released) < found[0][0]:
         raise measure.MeasureError("the channel run's charge comes before ready")
-    check_charges(found, [(model_fit.AGREEMENT_NS, model_fit.AGREEMENT_FC)])
+    check_charges(found, model_fit.AGREEMENT_CHARGES)
     return time, out, found, enabled, released
 
 
@@ -159,23 +163,35 @@ def noise_enc(corner, code):
     return figures["enc_e"]
 
 
-def comparison(channel, model_time, model_out):
-    """Figures of the model against the whole-channel run."""
-    time, out, found, enabled, released = channel
-    start, _, delivered = found[0]
-    transistor = model_fit.pulse_shape(time, out, start, time[-1])
-    model = model_fit.pulse_shape(model_time, model_out, start, model_time[-1])
-    sleep, hold = model_fit.level_windows(enabled, released)
-    figures = [("channel_peak_mv", 1e3 * transistor[0]), ("channel_charge_fc", delivered),
-               ("model_peak_mv", 1e3 * model[0]),
-               ("agree_pct", 100 * abs(model[0] / transistor[0] - 1)),
-               ("channel_peak_time_us", 1e6 * transistor[1]), ("model_peak_time_us", 1e6 * model[1]),
-               ("peak_time_us", 1e6 * abs(model[1] - transistor[1]))]
+def pulse_figures(label, time, out, model_time, model_out, charge, stop):
+    """Peak, peak instant and tails of the model against the whole-channel
+    run after one charge, named with `label` (empty for 4 fC)."""
+    start, _, delivered = charge
+    transistor = model_fit.pulse_shape(time, out, start, stop)
+    model = model_fit.pulse_shape(model_time, model_out, start, stop)
+    figures = [(f"channel_{label}peak_mv", 1e3 * transistor[0]), (f"channel_{label}charge_fc", delivered),
+               (f"model_{label}peak_mv", 1e3 * model[0]),
+               (f"{label}agree_pct", 100 * abs(model[0] / transistor[0] - 1)),
+               (f"channel_{label}peak_time_us", 1e6 * transistor[1]),
+               (f"model_{label}peak_time_us", 1e6 * model[1]),
+               (f"{label}peak_time_us", 1e6 * abs(model[1] - transistor[1]))]
     tails = [abs(m - t) for m, t in zip(model[2], transistor[2])]
     for delay, channel_tail, model_tail, difference in zip(model_fit.TAIL_US, transistor[2], model[2], tails):
-        figures += [(f"channel_tail_{delay}us_pct", channel_tail), (f"model_tail_{delay}us_pct", model_tail),
-                    (f"tail_{delay}us_pct", difference)]
-    figures.append(("tail_pct", max(tails)))
+        figures += [(f"channel_{label}tail_{delay}us_pct", channel_tail),
+                    (f"model_{label}tail_{delay}us_pct", model_tail),
+                    (f"{label}tail_{delay}us_pct", difference)]
+    figures.append((f"{label}tail_pct", max(tails)))
+    return figures
+
+
+def comparison(channel, model_time, model_out):
+    """Figures of the model against the whole-channel run: the 4 fC charge,
+    the small charge after it, and the levels asleep and in hold."""
+    time, out, found, enabled, released = channel
+    large, small = found
+    figures = pulse_figures("", time, out, model_time, model_out, large, small[0])
+    figures += pulse_figures("small_", time, out, model_time, model_out, small, time[-1])
+    sleep, hold = model_fit.level_windows(enabled, released)
     for name, (low, high) in (("sleep", sleep), ("hold", hold)):
         channel_level = measure.mean_over(time, out, low, high)
         model_level = measure.mean_over(model_time, model_out, low, high)

@@ -301,6 +301,16 @@ def test_stimulus_carries_the_charge():
     assert points[-1] == (60000.0, 10e-12, 1)
 
 
+def test_agreement_stimulus_is_the_channel_runs():
+    # the recorded case holds the channel run's pixel source at 10 pA
+    with open(os.path.join(CASES, "model_agree.stim")) as handle:
+        recorded = [tuple(float(field) for field in line.split()) for line in handle]
+    points = model_fit.stimulus(model_fit.LEAK_LOW, model_fit.AGREEMENT_CHARGES, stop_ns=model_fit.AGREEMENT_STOP_NS)
+    assert len(points) == len(recorded)
+    for point, line in zip(points, recorded):
+        assert point == pytest.approx(line, rel=1e-9)
+
+
 def test_overlapping_stimulus_fails():
     with pytest.raises(model_fit.FitError):
         model_fit.stimulus(10e-12, [(50000.0, 4.0), (50050.0, 4.0)])

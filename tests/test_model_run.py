@@ -42,10 +42,16 @@ def test_static_wait_covers_the_reset_climb():
 # Comparison with the channel
 # -----------------------------------------------------------------------------
 
-def channel_like(delay=0.0, stretch=1.0, sleep=0.38, hold=0.56):
-    """A wake at 1 us, hold released at 3 us and a CR-RC2 pulse at 5 us,
-    the pulse late by `delay` and widened by `stretch`."""
-    time = model_fit.grid(0.0, 20e-6)
+def cr_rc2(t, start, amplitude, delay, stretch):
+    u = (t - start - delay) / (1.1e-6 * stretch)
+    return amplitude * (u / 2) ** 2 * math.exp(2 - u) if u > 0 else 0.0
+
+
+def channel_like(delay=0.0, stretch=1.0, sleep=0.38, hold=0.56, small_delay=0.0, small_scale=1.0):
+    """A wake at 1 us, hold released at 3 us, a CR-RC2 pulse of 76 mV at 5 us
+    and one of 24.7 mV at 25 us. The first is late by `delay` and widened by
+    `stretch`, the second late by `small_delay` and scaled by `small_scale`."""
+    time = model_fit.grid(0.0, 35e-6)
     out = []
     for t in time:
         if t < 1e-6:
@@ -53,14 +59,17 @@ def channel_like(delay=0.0, stretch=1.0, sleep=0.38, hold=0.56):
         elif t < 3e-6:
             out.append(hold)
         else:
-            u = (t - 5e-6 - delay) / (1.1e-6 * stretch)
-            out.append(1.3 - (0.076 * (u / 2) ** 2 * math.exp(2 - u) if u > 0 else 0.0))
+            out.append(1.3 - cr_rc2(t, 5e-6, 0.076, delay, stretch)
+                       - cr_rc2(t, 25e-6, 0.0247 * small_scale, small_delay, 1.0))
     return time, out
+
+
+CHARGES = [(5e-6, 5.11e-6, 4.0), (25e-6, 25.11e-6, 1.3)]
 
 
 def channel_run(**changes):
     time, out = channel_like(**changes)
-    return time, out, [(5e-6, 5.11e-6, 4.0)], 1e-6, 3e-6
+    return time, out, CHARGES, 1e-6, 3e-6
 
 
 def figures_of(channel, model):
@@ -69,7 +78,8 @@ def figures_of(channel, model):
 
 def test_identical_runs_agree_on_every_figure():
     found = figures_of(channel_run(), channel_like())
-    for name in ("agree_pct", "peak_time_us", "tail_pct", "sleep_mv", "hold_mv"):
+    for name in ("agree_pct", "peak_time_us", "tail_pct", "small_agree_pct", "small_peak_time_us",
+                 "small_tail_pct", "sleep_mv", "hold_mv"):
         assert found[name] == pytest.approx(0.0, abs=1e-9), name
 
 
@@ -79,17 +89,34 @@ def test_a_late_model_shows_in_peak_time_and_tail():
     assert found["model_peak_time_us"] > found["channel_peak_time_us"]
     assert found["agree_pct"] == pytest.approx(0.0, abs=0.01)
     assert found["tail_pct"] > 0
+    assert found["small_tail_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_the_small_charge_is_read_apart_from_the_first():
+    found = figures_of(channel_run(), channel_like(small_delay=0.05e-6, small_scale=1.02))
+    assert found["small_agree_pct"] == pytest.approx(2.0, abs=0.01)
+    assert found["small_peak_time_us"] == pytest.approx(0.05, abs=2e-3)
+    assert found["model_small_peak_mv"] == pytest.approx(1.02 * found["channel_small_peak_mv"], rel=1e-4)
+    assert found["channel_small_peak_mv"] == pytest.approx(24.7, rel=1e-3)
+    assert found["channel_small_charge_fc"] == 1.3
+    assert found["small_tail_pct"] > 0
+    for name in ("agree_pct", "peak_time_us", "tail_pct"):
+        assert found[name] == pytest.approx(0.0, abs=1e-9), name
+    assert found["channel_peak_mv"] == pytest.approx(76.0, rel=1e-3)
 
 
 def test_the_worst_tail_is_taken_in_either_order():
     # a wider pulse differs most 3 us after the peak, a late one most 1 us after it
-    for model, worst in ((channel_like(stretch=1.05), "tail_3us_pct"), (channel_like(delay=0.05e-6), "tail_1us_pct")):
+    for model, worst in ((channel_like(stretch=1.05), "tail_3us_pct"), (channel_like(delay=0.05e-6), "tail_1us_pct"),
+                         (channel_like(small_delay=0.05e-6), "small_tail_1us_pct")):
         found = figures_of(channel_run(), model)
-        tails = {name: found[name] for name in ("tail_1us_pct", "tail_3us_pct", "tail_6us_pct")}
+        label = worst[:-len("tail_1us_pct")]
+        tails = {name: found[f"{label}tail_{delay}us_pct"] for delay, name in
+                 zip(model_fit.TAIL_US, (f"{label}tail_1us_pct", f"{label}tail_3us_pct", f"{label}tail_6us_pct"))}
         assert max(tails, key=tails.get) == worst
-        assert found["tail_pct"] == pytest.approx(tails[worst])
-        swapped = figures_of((model[0], model[1], [(5e-6, 5.11e-6, 4.0)], 1e-6, 3e-6), channel_like())
-        assert swapped["tail_pct"] == pytest.approx(found["tail_pct"], rel=0.02)
+        assert found[f"{label}tail_pct"] == pytest.approx(tails[worst])
+        swapped = figures_of((model[0], model[1], CHARGES, 1e-6, 3e-6), channel_like())
+        assert swapped[f"{label}tail_pct"] == pytest.approx(found[f"{label}tail_pct"], rel=0.02)
 
 
 def test_sleep_and_hold_levels_are_read_before_the_wake_and_the_release():
@@ -106,7 +133,7 @@ def source_volts(t, start, fc):
     return max(edge, 0.0) * fc * 1e-15 / 100e-9 / measure.PIXEL_SIEMENS
 
 
-def write_channel(path, charges=((50e-6, 4.0),), ready=46.25e-6, released=13.25e-6, stop=60e-6):
+def write_channel(path, charges=((50e-6, 4.0), (65e-6, 1.3)), ready=46.25e-6, released=13.25e-6, stop=75e-6):
     """A channel run's file: en at 1 us, hold open from `released`, ready
     from `ready` and charges as (start s, fC)."""
     with open(path, "w") as handle:
@@ -119,16 +146,15 @@ def write_channel(path, charges=((50e-6, 4.0),), ready=46.25e-6, released=13.25e
 def test_channel_run_gives_its_charge_and_edges(tmp_path):
     write_channel(tmp_path / "channel.txt")
     _, _, found, enabled, released = model_run.read_channel(str(tmp_path))
-    assert len(found) == 1
-    assert found[0][0] == pytest.approx(50e-6, abs=10e-9)
-    assert found[0][2] == pytest.approx(4.0, rel=1e-6)
+    assert [start for start, _, _ in found] == [pytest.approx(50e-6, abs=10e-9), pytest.approx(65e-6, abs=10e-9)]
+    assert [charge for _, _, charge in found] == [pytest.approx(4.0, rel=1e-6), pytest.approx(1.3, rel=1e-6)]
     assert enabled == pytest.approx(1e-6, abs=10e-9)
     assert released == pytest.approx(13.25e-6, abs=10e-9)
 
 
 def test_channel_run_without_a_release_or_a_charge_fails(tmp_path):
     path = tmp_path / "channel.txt"
-    write_channel(path, released=70e-6)
+    write_channel(path, released=80e-6)
     with pytest.raises(model_fit.FitError):
         model_run.read_channel(str(tmp_path))
     write_channel(path, charges=())
@@ -141,8 +167,12 @@ def test_channel_run_without_a_release_or_a_charge_fails(tmp_path):
 
 def test_channel_charge_before_ready_or_unlike_the_model_fails(tmp_path):
     path = tmp_path / "channel.txt"
-    for changes in ({"ready": 51e-6}, {"charges": ((52e-6, 4.0),)}, {"charges": ((50e-6, 4.2),)},
-                    {"charges": ((50e-6, 4.0), (55e-6, 4.0))}):
-        write_channel(path, **changes)
+    for charges in (((50e-6, 4.0),), ((52e-6, 4.0), (65e-6, 1.3)), ((50e-6, 4.2), (65e-6, 1.3)),
+                    ((50e-6, 4.0), (60e-6, 1.3)), ((50e-6, 4.0), (65e-6, 1.5)), ((50e-6, 1.3), (65e-6, 4.0)),
+                    ((50e-6, 4.0), (65e-6, 1.3), (70e-6, 1.3))):
+        write_channel(path, charges=charges)
         with pytest.raises(measure.MeasureError):
             model_run.read_channel(str(tmp_path))
+    write_channel(path, ready=51e-6)
+    with pytest.raises(measure.MeasureError):
+        model_run.read_channel(str(tmp_path))
