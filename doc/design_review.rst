@@ -629,10 +629,15 @@ charges that it was not fitted on.
        6 us after the peak of a 1.3 fC pulse the model is 1.47 points of the
        peak off, against 0.62 at 4 fC
      - minor
-     - open. The recovery is to be refitted once the rail changes the wake,
-       with a fit that fails or says so at a bound and the tail printed at
-       a second, small charge. signoff/pending lists it (model_recovery)
-     - not run
+     - open. The fit prints recovery_at_bound (1 at ss_hot) with the
+       fitted offset and decay instead of failing, and the channel run takes
+       1.3 fC 15 us after its 4 fC charge, whose peak, peak instant and
+       tails are printed as records (0.96 points 6 us after the peak at
+       ss_hot, doc/model.rst, section 4.2). The recovery is to be refitted
+       once the rail changes the wake. signoff/pending lists it
+       (model_recovery)
+     - tests/test_model_fit.py and tests/test_model_run.py; the model bench
+       at tt and ss_hot (commit cae23bb)
    * - Z3
      - Magic's extraction counts the metal-4 to metal-3 overlap above each
        MIM, which the MIM's top plate shields in silicon (13.63 fF beside

@@ -207,7 +207,8 @@ with no arguments. The runs are the following.
      - SLEEP_V
    * - channel
      - whole channel, RTL sequencer in d_cosim
-     - wake at 1 us, 4 fC from the pixel at 50 us, after ready
+     - wake at 1 us, 4 fC from the pixel at 50 us, after ready, and 1.3 fC
+       at 65 us, the clock stopped 28 cycles after ready
      - HOLD_V, RECOVERY_MV, RECOVERY_US, and the transistor side of every
        comparison
    * - noise
@@ -244,8 +245,10 @@ solved in closed form at each step.
 * Channel run: the baseline from 20 us after the release of hold to the
   charge's baseline window, against the back run's baseline at 10 pA, gives
   RECOVERY_MV and RECOVERY_US (an exponential through the stages, its decay
-  searched from 1 us to 1 ms). The output's mean over the last 1.4 us of hold
-  gives HOLD_V.
+  searched from 1 us to 1 ms). A decay within 1% of either end of that
+  range is reported rather than refused, and the bench prints
+  recovery_at_bound = 1 with the fitted recovery_mv and recovery_us. The
+  output's mean over the last 1.4 us of hold gives HOLD_V.
 
 The parameters fitted at tt and ss_hot are the following, from the runs of
 section 4.
@@ -378,9 +381,11 @@ RC_FACTOR models a replica that no longer matches its channel.
 -------------
 
 The model bench compiles the model with the fit and drives it with the
-stimulus of the whole-channel run: a wake at 1 us and 4 fC from the pixel's
-current source at 50 us, at 10 pA. ready rises 45.25 us after en, so the
-charge comes 3.75 us after ready. Both pulses are read the same way. The
+stimulus of the whole-channel run: a wake at 1 us, then 4 fC from the
+pixel's current source at 50 us and 1.3 fC at 65 us, at 10 pA. ready rises
+45.25 us after en, so the first charge comes 3.75 us after ready, and the
+second once the first pulse has decayed. Each pulse is read the same way in
+both runs. The
 peak is the lowest output after the charge against the mean over 0.5 us
 before it, and agree_pct is the magnitude of (model peak / channel peak -
 1) x 100. The peak instant is the vertex of a least-squares parabola through
@@ -388,12 +393,17 @@ the samples within 0.1 us of the lowest, taken from the start of the charge.
 The tail is the fall 1, 3 and 6 us after each pulse's own peak instant, as a
 share of its peak, and tail_pct is the largest of the three differences.
 The sleep level is the mean output over the 0.45 us before en rises, and
-the hold level the mean over the last 1.4 us before hold opens.
+the hold level the mean over the last 1.4 us before hold opens. The rows
+judge the 4 fC pulse. The 1.3 fC pulse gives the same figures with the
+prefix small\_ (small_agree_pct, small_peak_time_us, small_tail_pct and the
+tail at each instant), which are records and gate nothing.
 
 The model meets every row at every corner. The figures below were made by
 ``make model-corners`` at commit 3e961f9, which runs ``signoff sim
 signoff/mudex.toml model --corner C --out build/model_corners/C -j 1`` at
-each corner C and records what it prints in doc/model_corners.txt. The
+each corner C and records what it prints in doc/model_corners.txt. That
+commit placed the charge at 45 us with no second charge, and section 4.2
+gives tt and ss_hot with the present stimulus. The
 limits are at most 3% (model, every corner), 0.05 us (model_peak_time),
 1% (model_tail), and 10 mV (model_sleep and model_hold), each judged at
 every corner in CI. The figures at each corner are the following.
@@ -523,7 +533,70 @@ opens, which the model does not carry (section 7). The back run's own 4 fC
 pulse on static levels (76.06 mV at tt) lies within 0.7% of the model's peak
 at every corner.
 
-4.2 Model's own figures
+4.2 Charge after ready and the small charge
+-------------------------------------------
+
+The bench was run at tt and ss_hot at commit cae23bb (``signoff sim
+signoff/mudex.toml model --corner C --out build/sim_model_C -j 1``). The
+figures of both charges are given in the following table, the tail
+differences in points of each pulse's own peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Charge (fC)
+     - Channel peak (mV)
+     - Model peak (mV)
+     - Peak (%)
+     - Peak instant (us)
+     - Tail 1 us
+     - Tail 3 us
+     - Tail 6 us
+   * - tt
+     - 4
+     - 76.06
+     - 75.84
+     - 0.28
+     - 0.010
+     - 0.06
+     - 0.04
+     - 0.04
+   * - tt
+     - 1.3
+     - 24.54
+     - 24.60
+     - 0.26
+     - 0.010
+     - 0.08
+     - 0.04
+     - 0.13
+   * - ss_hot
+     - 4
+     - 66.11
+     - 66.75
+     - 0.96
+     - 0.014
+     - 0.09
+     - 0.16
+     - 0.62
+   * - ss_hot
+     - 1.3
+     - 21.47
+     - 21.68
+     - 0.97
+     - 0.012
+     - 0.09
+     - 0.29
+     - 0.96
+
+The recovery fit gives 4.32 mV decaying with 18.6 us at tt
+(recovery_at_bound = 0), and 0.57 mV at the bound of 1000 us at ss_hot
+(recovery_at_bound = 1). At ss_hot the model's tail 6 us after the peak is
+nearly the same at both charges (3.56% and 3.50%), while the channel's is
+not (2.93% and 2.54%), so the small pulse shows the larger difference.
+
+4.3 Model's own figures
 -----------------------
 
 The model's own figures come from the model alone, measured as the benches
@@ -593,7 +666,7 @@ so that K becomes 4.5. On a patched copy of commit 3e961f9 the back run
 gives a Sallen-Key gain of 4.51, the model's gain is 32.62 mV/fC, and the
 model still agrees with the patched channel within 0.34%.
 
-4.3 Run time
+4.4 Run time
 ------------
 
 One run of the bench at tt took 81.6 s of user CPU time (``/usr/bin/time -v
@@ -603,6 +676,17 @@ it replaces (commit 4aeda8f), the two run back to back. Repeated runs of
 either vary by about 15% with the load of the machine. The swing sweep in
 steps of 0.1 V instead of 0.01 V saves 33 s with the same floor, which pays
 for the noise deck (about 10 s) and the sleep run (1 s).
+
+The channel run is 20 us longer since the small charge was added, and its
+clock stops 28 cycles after ready, so that it steps at up to 10 ns over the
+charges instead of about 3.5 ns. Run alternately on one machine of 8 cores
+under a load near 10, the bench at tt took 69.1 and 69.0 s of user CPU time
+at commit cdc8b11 and 65.2 and 69.8 s at commit cae23bb (``time signoff sim
+signoff/mudex.toml model --corner tt --out build/sim_model_tt -j 1``). Its
+channel deck alone took 28.0 and 26.0 s before and 27.0 and 27.3 s after.
+The 4 fC peak of the channel run with the clock stopped lies within 0.02% of
+a run limited to 2 ns steps (76.06 against 76.07 mV at tt). With the clock
+running it read 76.14 mV.
 
 5. Records
 ==========
@@ -650,13 +734,14 @@ The following are known and not modelled.
 
 * After hold opens, the channel's gain is about 4.5% low for a charge 13 us
   later and within 2% by 23 us, at 10 pA and at 2 nA alike (wake bench at
-  tt). The model's gain settles at once. At the charge of the comparison,
-  32 us after the release, the channel is still 0.2% (tt) to 0.8% (ss_hot)
-  low, which sets most of agree_pct.
+  tt). The model's gain settles at once. At the 4 fC charge of the
+  comparison, 36.75 us after the release, the channel's peak at ss_hot is
+  still 0.96% below the model's, which sets agree_pct there.
 * The baseline's recovery after the release is one exponential. At ss_hot
   the channel's baseline overshoots and then settles from below, and the fit
   takes the longest decay allowed, which leaves a steady offset over the
-  comparison.
+  comparison. The bench then prints recovery_at_bound = 1. The recovery is
+  to be refitted once the quiet rail changes the wake.
 * During the bias start the channel's output swings to a rail for some
   microseconds, which the model does not show. The hold level is taken from
   the whole-channel run over the same window as its comparison, so the row
