@@ -41,8 +41,7 @@ CHANNEL_DECK = "benches/model/channel.sp"
 NOISE_DECK = "benches/noise.sp"
 # End of the front run at 10 pA, for the shaper's replay
 REPLAY_STOP = "89u"
-# A charge of the channel run found by its source lies within a time step of
-# the model's instant
+# Largest gaps between the channel run's charges and the model's stimulus
 CHARGE_TIMING = 0.05e-6
 CHARGE_SHARE = 0.01
 
