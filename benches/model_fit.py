@@ -47,6 +47,8 @@ PEAK_SPAN = 0.1e-6
 # window of the charge
 RECOVERY_SKIP = 20e-6
 RECOVERY_BOUNDS_US = (1.0, 1000.0)
+# A decay within this share of a bound has run into it
+RECOVERY_BOUND_SHARE = 0.01
 
 
 class FitError(Exception):
@@ -336,8 +338,14 @@ def recovery_gain(tau, back, follower):
 
 
 def fit_recovery(time, out, release, charge, baseline, back, follower):
-    """Offset of out2 at the release of hold (V) and its decay (s), from the
-    channel run's baseline ahead of its charge against the static baseline."""
+    """Offset of out2 at the release of hold (V), its decay (s) and whether
+    the decay sits at a bound of RECOVERY_BOUNDS_US, from the channel run's
+    baseline ahead of its charge against the static baseline.
+
+    A decay at the upper bound leaves a nearly constant offset and one at the
+    lower bound a step that is gone before the fit window. Either is returned
+    rather than refused, so that the model can still be run and compared.
+    """
     start, stop = release + RECOVERY_SKIP, charge - measure.BASELINE_WINDOW
     if stop - start < 2e-6:
         raise FitError(f"only {1e6 * (stop - start):.2g} us of baseline between the release and the charge")
@@ -355,7 +363,9 @@ def fit_recovery(time, out, release, charge, baseline, back, follower):
     best = min(tries, key=lambda value: solve(value)[1])
     low, high = max(low, best - (high - low) / 60), min(high, best + (high - low) / 60)
     log_tau = golden_minimum(lambda value: solve(value)[1], low, high, 40)
-    return solve(log_tau)[0], math.exp(log_tau)
+    decay = math.exp(log_tau)
+    at_bound = any(abs(decay / (1e-6 * bound) - 1) <= RECOVERY_BOUND_SHARE for bound in RECOVERY_BOUNDS_US)
+    return solve(log_tau)[0], decay, at_bound
 
 
 # -----------------------------------------------------------------------------
@@ -593,13 +603,19 @@ def read_model_wave(path):
 
 WAKE_NS = 1000.0
 # Hit charges 12 us apart, once the baseline has recovered from the wake as
-# the channel's static benches find it, and the one charge of the agreement
+# the channel's static benches find it
 HIT_CHARGES_FC = [0.2, 0.5, 1, 2, 4, 6, 8]
 HIT_START_NS = 200000.0
 SPACING_NS = 12000.0
+
+# Agreement charges after ready: 4 fC, on which the rows are judged, then a
+# small charge once that pulse has decayed, read as a record
 AGREEMENT_FC = 4.0
-AGREEMENT_NS = 45000.0
-AGREEMENT_STOP_NS = 55000.0
+AGREEMENT_NS = 50000.0
+SMALL_FC = 1.3
+SMALL_NS = 65000.0
+AGREEMENT_CHARGES = [(AGREEMENT_NS, AGREEMENT_FC), (SMALL_NS, SMALL_FC)]
+AGREEMENT_STOP_NS = 75000.0
 
 
 def found_charges(charges):
@@ -663,8 +679,9 @@ def wake_time(vvp, folder, leak, name):
 
 
 def agreement_run(vvp, folder, leak):
-    """Model waveform of 4 fC after the wake, as the channel run drives it."""
-    points = stimulus(leak, [(AGREEMENT_NS, AGREEMENT_FC)], stop_ns=AGREEMENT_STOP_NS)
+    """Model waveform of the agreement charges after the wake, as the channel
+    run drives it."""
+    points = stimulus(leak, AGREEMENT_CHARGES, stop_ns=AGREEMENT_STOP_NS)
     time, out, _, _ = run_model(vvp, points, folder, "model_agree")
     return time, out
 

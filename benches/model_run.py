@@ -12,11 +12,14 @@ the core (with the bias block) answers pixel charges at 10 pA and 2 nA, the
 shaper and buffer replay its out2, the bias block starts from its enable, the
 shaper's swing is swept and the channel sleeps. Each stage of the model is
 fitted to the run that holds it. One whole-channel run, woken by the
-sequencer, takes 4 fC from the pixel's current source at 10 pA, and gives
-the level during hold and the baseline's recovery ahead of its charge. The
-model is driven by the same stimulus and compared with it on peak, peak
-time, tail, and the output asleep and during hold. The noise deck gives the
-ENC of the corner for the model's noise.
+sequencer, takes 4 fC and then 1.3 fC from the pixel's current source at
+10 pA, and gives the level during hold and the baseline's recovery ahead of
+its first charge. The model is driven by the same stimulus and compared with
+it on peak, peak time and tail at each charge, and on the output asleep and
+during hold. The rows judge the 4 fC figures, and the small_ figures of
+1.3 fC are records. recovery_at_bound is 1 when the recovery's decay sits at
+a bound of its search. The noise deck gives the ENC of the corner for the
+model's noise.
 """
 
 import os
@@ -38,6 +41,9 @@ CHANNEL_DECK = "benches/model/channel.sp"
 NOISE_DECK = "benches/noise.sp"
 # End of the front run at 10 pA, for the shaper's replay
 REPLAY_STOP = "89u"
+# Largest gaps between the channel run's charges and the model's stimulus
+CHARGE_TIMING = 0.05e-6
+CHARGE_SHARE = 0.01
 
 
 def log_value(folder, run, name):
@@ -68,20 +74,33 @@ def replay(corner, code, time, out2):
 
 def read_channel(folder):
     """Time, out, charges, en rise and hold release of the whole-channel run."""
-    time, (out, charge, _, enable, hold) = measure.read_wrdata(os.path.join(folder, "channel.txt"), 5)
+    time, (out, charge, ready, enable, hold) = measure.read_wrdata(os.path.join(folder, "channel.txt"), 5)
     found = measure.pulses(time, charge, measure.PIXEL_SIEMENS)
-    if len(found) != 1:
-        raise measure.MeasureError(f"{len(found)} charges in the channel run, expected 1")
+    if len(found) != len(model_fit.AGREEMENT_CHARGES):
+        raise measure.MeasureError(f"{len(found)} charges in the channel run, "
+                                   f"expected {len(model_fit.AGREEMENT_CHARGES)}")
     enabled = measure.rising_edge(time, enable)
     released = model_fit.falling_edge(time, hold)
     if not enabled < released < found[0][0]:
         raise measure.MeasureError("the channel run does not release hold between the wake and its charge")
+    if not measure.rising_edge(time, ready, after=released) < found[0][0]:
+        raise measure.MeasureError("the channel run's charge comes before ready")
+    check_charges(found, model_fit.AGREEMENT_CHARGES)
     return time, out, found, enabled, released
 
 
+def check_charges(found, charges):
+    """The channel run's charges must be the model's, as (start ns, fC)."""
+    for (start, _, delivered), (model_start, model_fc) in zip(found, charges):
+        if abs(start - 1e-9 * model_start) > CHARGE_TIMING or abs(delivered / model_fc - 1) > CHARGE_SHARE:
+            raise measure.MeasureError(f"the channel run's charge of {delivered:.4g} fC at {1e6 * start:.4g} us "
+                                       f"is not the model's {model_fc:g} fC at {1e-3 * model_start:g} us")
+
+
 def fit_corner(corner):
-    """The tuned code, the model's parameters at one corner and the
-    whole-channel run, from the tuning run, the block runs and that run."""
+    """The tuned code, the model's parameters at one corner, the
+    whole-channel run and the recovery fit (offset V, decay s, at a bound),
+    from the tuning run, the block runs and that run."""
     folder = corner.folder
     code = tuned_run.tuned_code(corner.run(tuned_run.TUNING_DECK, "tuning"))
     # The model's replica raises tuned at RC_FACTOR x 6.16 us, so the factor
@@ -119,6 +138,8 @@ def fit_corner(corner):
     # hold opens, a large-signal state that no block run reproduces, so the
     # hold level is read from the wake of the whole-channel run.
     _, hold_window = model_fit.level_windows(enabled, released)
+    recovery = model_fit.fit_recovery(channel_time, channel_out, released, channel_found[0][0],
+                                      baseline_low, back, follower)
     levels = {
         "baseline_low": baseline_low,
         "reset_low_mv": log_value(folder, "front", "reset_low_mv"),
@@ -127,12 +148,11 @@ def fit_corner(corner):
         "floor_v": log_value(folder, "swing", "floor_v"),
         "sleep_v": log_value(folder, "levels", "sleep_v"),
         "hold_v": measure.mean_over(channel_time, channel_out, *hold_window),
-        "recovery": model_fit.fit_recovery(channel_time, channel_out, released, channel_found[0][0],
-                                           baseline_low, back, follower),
+        "recovery": recovery[:2],
     }
     parameters = model_fit.fit(code, rc_factor, stages, levels)
     model_fit.write_parameters(parameters, os.path.join(folder, "parameters.txt"))
-    return code, parameters, channel
+    return code, parameters, channel, recovery
 
 
 def noise_enc(corner, code):
@@ -142,23 +162,35 @@ def noise_enc(corner, code):
     return figures["enc_e"]
 
 
-def comparison(channel, model_time, model_out):
-    """Figures of the model against the whole-channel run."""
-    time, out, found, enabled, released = channel
-    start, _, delivered = found[0]
-    transistor = model_fit.pulse_shape(time, out, start, time[-1])
-    model = model_fit.pulse_shape(model_time, model_out, start, model_time[-1])
-    sleep, hold = model_fit.level_windows(enabled, released)
-    figures = [("channel_peak_mv", 1e3 * transistor[0]), ("channel_charge_fc", delivered),
-               ("model_peak_mv", 1e3 * model[0]),
-               ("agree_pct", 100 * abs(model[0] / transistor[0] - 1)),
-               ("channel_peak_time_us", 1e6 * transistor[1]), ("model_peak_time_us", 1e6 * model[1]),
-               ("peak_time_us", 1e6 * abs(model[1] - transistor[1]))]
+def pulse_figures(label, time, out, model_time, model_out, charge, stop):
+    """Peak, peak instant and tails of the model against the whole-channel
+    run after one charge, named with `label` (empty for 4 fC)."""
+    start, _, delivered = charge
+    transistor = model_fit.pulse_shape(time, out, start, stop)
+    model = model_fit.pulse_shape(model_time, model_out, start, stop)
+    figures = [(f"channel_{label}peak_mv", 1e3 * transistor[0]), (f"channel_{label}charge_fc", delivered),
+               (f"model_{label}peak_mv", 1e3 * model[0]),
+               (f"{label}agree_pct", 100 * abs(model[0] / transistor[0] - 1)),
+               (f"channel_{label}peak_time_us", 1e6 * transistor[1]),
+               (f"model_{label}peak_time_us", 1e6 * model[1]),
+               (f"{label}peak_time_us", 1e6 * abs(model[1] - transistor[1]))]
     tails = [abs(m - t) for m, t in zip(model[2], transistor[2])]
     for delay, channel_tail, model_tail, difference in zip(model_fit.TAIL_US, transistor[2], model[2], tails):
-        figures += [(f"channel_tail_{delay}us_pct", channel_tail), (f"model_tail_{delay}us_pct", model_tail),
-                    (f"tail_{delay}us_pct", difference)]
-    figures.append(("tail_pct", max(tails)))
+        figures += [(f"channel_{label}tail_{delay}us_pct", channel_tail),
+                    (f"model_{label}tail_{delay}us_pct", model_tail),
+                    (f"{label}tail_{delay}us_pct", difference)]
+    figures.append((f"{label}tail_pct", max(tails)))
+    return figures
+
+
+def comparison(channel, model_time, model_out):
+    """Figures of the model against the whole-channel run: the 4 fC charge,
+    the small charge after it, and the levels asleep and in hold."""
+    time, out, found, enabled, released = channel
+    large, small = found
+    figures = pulse_figures("", time, out, model_time, model_out, large, small[0])
+    figures += pulse_figures("small_", time, out, model_time, model_out, small, time[-1])
+    sleep, hold = model_fit.level_windows(enabled, released)
     for name, (low, high) in (("sleep", sleep), ("hold", hold)):
         channel_level = measure.mean_over(time, out, low, high)
         model_level = measure.mean_over(model_time, model_out, low, high)
@@ -173,7 +205,7 @@ def main(arguments):
         return 2
     try:
         corner = tuned_run.Corner()
-        code, parameters, channel = fit_corner(corner)
+        code, parameters, channel, (_, _, recovery_at_bound) = fit_corner(corner)
         channel_code = log_value(corner.folder, "channel", "code")
 
         vvp = model_fit.compile_model(corner.root, corner.folder,
@@ -193,6 +225,9 @@ def main(arguments):
     for key in model_fit.PARAMETERS:
         print(f"parameter {key} = {parameters[key]:.6g}")
     print(f"enc_e = {enc:.6g}")
+    print(f"recovery_at_bound = {int(recovery_at_bound)}")
+    print(f"recovery_mv = {parameters['RECOVERY_MV']:.6g}")
+    print(f"recovery_us = {parameters['RECOVERY_US']:.6g}")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
