@@ -1,6 +1,6 @@
-=====================================
+=======================================
 MUDEX design review of the channel plan
-=====================================
+=======================================
 
 1. Findings
 ===========
