@@ -26,8 +26,8 @@ module mudex #(
     parameter real FLOOR_V         = 0.5647,    // lowest output
     parameter real SLEEP_V         = 0.3805,    // output asleep
     parameter real HOLD_V          = 0.5652,    // output in the wake while hold is closed
-    parameter real RECOVERY_MV     = 4.725,     // out2 offset at the release of hold
-    parameter real RECOVERY_US     = 17.23,     // its decay
+    parameter real RECOVERY_MV     = 4.317,     // out2 offset at the release of hold
+    parameter real RECOVERY_US     = 18.59,     // its decay
     parameter real BIAS_START_US   = 0.7267,    // bias_en to reference currents within 1%
     parameter real ENC_E           = 0.0,       // noise charge on each pulse, electrons rms
     parameter int  SEED            = 1,
