@@ -543,20 +543,28 @@ signoff/pending (power_up, macro_blocks).
        0.593 V, vgf 0.191 V and out2 0.363 V at 8 fC, and a rail 0.16 V
        below vdd puts vgf's buffer sink in triode and out2 under 0.3 V
      - blocker
-     - open. The rail is to be vdd filtered below about 100 Hz less a small
-       fixed drop, with its filter bypassed while hold is closed, and make
-       op is to show the column at ss_cold and 1.70 V with it first
-     - not run
+     - open. The rail (cells/rail.sp) is vdd filtered below about 100 Hz
+       less a Vsg difference, with its filter bypassed while hold is
+       closed, and drops 0.10 to 0.14 V. With the core and the bias block on
+       it, a candidate failed the wake at ss_cold (55.0 us), because the
+       core's levels fall with vq (doc/failures.rst, section 11.3). make op
+       at ss_cold and 1.70 V with the rail comes next, lowering the folded
+       branch's and the vgf buffer's levels where needed
+     - the rail bench at every corner in the CI run named in the README;
+       the CI run of the candidate at commit 1d7c8af, not on main
    * - Y3
      - The rail's noise reaches in through the 5.5 pF that does not move
        with it. 149.3 e at ss_hot leaves 57 e under 160 e, about
        1.8 nV/rtHz at the rail, which competes with the 222 uA left under
        1.7 mW
      - serious
-     - open. The noise bench is to print the rail's share as a density at
-       the rail and in electrons, and the power row holds before the 160 e
-       goal
-     - not run
+     - open. With the follower's sink stacked, larger fingers on the shunt
+       and its sense and 60 pF on the set point, the candidate read 155.1 to
+       197.7 e (ss_hot), of which the rail gives 128 e, with at most
+       115.9 uA of control current and 1.46 mW at tt. The 200 e row holds,
+       and the 160 e aim needs a quieter follower than 120 uA allows. The
+       noise bench does not yet print the rail's share as a density
+     - the CI run of the candidate at commit 1d7c8af, not on main
    * - Y7
      - Ct delivers 3.51 to 4.55 fC for a nominal 4 fC at the passive
        corners, so a rejection referred to a charge through Ct is off by up
@@ -587,8 +595,12 @@ signoff/pending (power_up, macro_blocks).
        on vdd), and the core, the whole bias block and every driver of the
        core's controls 1.85 e/mV. The shaper, the follower and the tuning
        block then barely matter. The rail therefore feeds the core, the bias
-       block and those drivers, about 610 uA at tt
-     - the scratch runs named here, outside CI
+       block and those drivers, about 610 uA at tt. The candidate put them
+       there, with the enable and code drivers of the core and the bias
+       block on vq too, and read 16.3 to 23.3 e/mV and 110 to 263 e over the
+       corners
+     - the scratch runs named here, outside CI; the CI run of the
+       candidate at commit 1d7c8af, not on main
 
 10. Review of the channel's repairs
 ===================================

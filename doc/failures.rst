@@ -452,18 +452,37 @@ Every step of the wake and of its reference drives the same line, so the
 wake's gains are now taken per volt of the test step, which compares them
 exactly.
 
-11.3 Quiet rail locked at the wake and too noisy in the channel
----------------------------------------------------------------
-The rail's first cut meets its block bench, where its bias comes from vdd.
-Wired into a scratch copy of the channel, with the core, the bias block and
-the hold drivers on it, the channel gives 42.2 e/mV and 224 e at tt, but the
-wake from sleep fails: the set point sits low asleep, so when bias_en rises
-the follower pulls vq to about 0.74 V at once, the bias block on vq cannot
-start there, ib_rail stays at zero and the set point never charges. The
-function bench read no pulse at tt. The static benches at tt hold their rows,
-but ENC rises from about 135 e to 188.6 e, because the rail's noise (about
-6 nV/rtHz at 100 kHz with a 1/f corner near 60 kHz) reaches in through the
-pixel's capacitance. The rail therefore stays out of the channel. It needs
-a start that holds the pass device on and the shunt off until the set point
-is up, or a set point that starts high, and a quieter follower within the
-power row.
+11.3 Quiet rail locked at the wake, and the core too low beneath it
+--------------------------------------------------------------------
+The rail's first cut met its block bench, where its bias came from vdd.
+In a scratch channel, with the core, the bias block and the hold drivers on
+it, the wake from sleep failed: the set point sits low asleep, so when
+bias_en rose the follower pulled vq to about 0.74 V at once, the bias block
+on vq could not start there, ib_rail stayed at zero and the set point never
+charged. The same channel read 53.5 e/mV at ff_cold near 1.4 MHz, where the
+shunt loop's 7 pF compensation left it little gain, and ENC rose to 188.6 e
+at tt, through the follower's sink, the shunt's sense and the set point's
+filter.
+
+Three repairs on a candidate branch answered those. A detector on vq holds
+the pass device fully on and the shunt off until the rail's reference
+flows, and the filter bypasses are low-threshold devices driven from vdd.
+The shunt loop's compensation went to 1.3 pF and 20 kOhm, and the enable
+and code lines of the core and the bias block come from kit inverters on
+vq. The follower's sink became two long devices in series, the shunt and
+its sense larger fingers, and the set point's filter 60 pF. The whole of
+CI on that candidate (commit 1d7c8af, not on main) met both supply rows at
+every corner (16.3 to 23.3 e/mV and 110 to 263 e), ENC (155.1 to 197.7 e,
+of which the rail gives 128 e at ss_hot), power (1.46 mW at tt) and the
+rail's own rows, but failed the wake at ss_cold (55.0 us, ready 9.75 us
+early), the function bench at ss_hot (49.6 mV), the model at ss_hot (58%),
+the tail of the model at three corners, three wake samples at ss_hot that
+never settle, and the loop bench at ff_cold, whose loops read a gain below
+1 at the lowest frequency. In scratch wake runs at ss_cold with an ideal
+source in place of the rail, the gain 0.8 us after ready is 2.37% off with
+vq at 1.609 V (the rail's level there), 2.01% at 1.66 V and 1.68% at
+1.71 V, so the cause is the core's levels 0.1 V below vdd, not the rail's
+noise or rejection. The rail therefore stays out of the channel until make
+op with the rail shows the column at ss_cold and 1.70 V and the folded
+branch's and vgf buffer's levels are lowered where needed (plan section
+13).

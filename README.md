@@ -145,9 +145,13 @@ the loop holds the input device's Vsg, so in follows vdd, and the pixel's
 capacitance, which returns to vss, turns each move into charge. The quiet
 rail that is to feed the core, the bias block and the hold drivers is built
 and judged as a block on its own bench (cells/rail.sp), but it is not in the
-channel yet, so both supply rows miss by about a thousand times
-(doc/failures.rst, section 11.3, and doc/design_review.rst, sections 9 and
-10). The stretch row enc_stretch is missed at four of five corners (149.3 e
+channel yet, so both supply rows miss by about a thousand times. A
+candidate with the rail in the channel, run through the whole of CI at
+commit 1d7c8af on a branch of its own, met both supply rows at every corner
+(at most 23.3 e/mV and 263 e) and ENC (197.7 e at ss_hot), but failed the
+wake at ss_cold (55.0 us), because the core's levels fall 0.1 V with the
+rail (doc/failures.rst, section 11.3, and doc/design_review.rst, sections 9
+and 10). The stretch row enc_stretch is missed at four of five corners (149.3 e
 at ss_hot against 120 e) and gates nothing. At the crossing of slow
 transistors, 1.71 V, -20 C and fast passives the tuning residual is 6.5%
 against the project's own 5%, with the peaking time inside its window, and
