@@ -17,14 +17,11 @@ import sys
 
 # Charge stimulus. The pixel benches drive a transconductor of 1 uS from the
 # stimulus node, so its voltage reads as the current leaving the input. The
-# test-capacitor benches write the test source and the voltage across its
-# 50 ohm resistor. A step of the source falls by STEP_VOLTS or more, and its
-# charge is counted over STEP_WINDOW.
+# test-capacitor benches write the test source, and a step of it falls by
+# STEP_VOLTS or more.
 PIXEL_SIEMENS = 1e-6
-TEST_SIEMENS = 1 / 50
 STEP_VOLTS = 1e-3
 FLAT_VOLTS = 1e-9
-STEP_WINDOW = 100e-9
 # The function bench holds a copy of Ct (Xctcopy), and reads the capacitance
 # between test and in from the netlist that it simulated.
 FUNCTION_DECK = "benches/function.sp"
@@ -303,25 +300,6 @@ def source_steps(time, source):
     return found
 
 
-def step_charges(time, source, drop):
-    """(start, stop, charge in fC) of each falling step of the test source.
-
-    A falling step draws charge out of the input through Ct, as the electrons
-    collected do. The charge is the current from Ct into the 50 ohm source
-    resistor (`drop` is v(test) - v(test_source)), integrated over STEP_WINDOW
-    from the start of the step. Currents through Ct at any other time (the
-    input node settling during a wake) are not counted.
-    """
-    result = []
-    for start, _ in source_steps(time, source):
-        stop = start + STEP_WINDOW
-        if stop > time[-1]:
-            raise MeasureError(f"the test step at {start:.4g} s is too close to the end")
-        charge = mean_over(time, drop, start, stop) * STEP_WINDOW * TEST_SIEMENS
-        result.append((start, stop, charge * 1e15))
-    return result
-
-
 def shaped_pulse(time, output, start, stop):
     """Baseline, amplitude and peaking time of the falling pulse after `start`.
 
@@ -504,11 +482,11 @@ def function(folder, netlist=None, deck=FUNCTION_DECK):
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
         raise MeasureError("SIGNOFF_NETLIST names no netlist")
-    time, (output, source, drop, ready, enable) = read_wrdata(os.path.join(folder, "wave.txt"), 5)
-    found = step_charges(time, source, drop)
+    time, (output, source, _, ready, enable) = read_wrdata(os.path.join(folder, "wave.txt"), 5)
+    found = source_steps(time, source)
     if len(found) != 1:
         raise MeasureError(f"{len(found)} test charges, expected 1")
-    start, stop, _ = found[0]
+    start, fall = found[0]
     _, amplitude, peaking = shaped_pulse(time, output, start, time[-1])
     enabled = rising_edge(time, enable)
     raised = rising_edge(time, ready, after=enabled)
@@ -522,7 +500,6 @@ def function(folder, netlist=None, deck=FUNCTION_DECK):
     if any(abs(w - size[0]) > 1e-9 or abs(l - size[1]) > 1e-9 for w, l in sizes):
         raise MeasureError(f"a MIM between test and in is not {size[0]:g} by {size[1]:g} um, as its copy is")
     farad = len(sizes) * mim_farad + parasitic
-    fall = value_at(time, source, start) - value_at(time, source, stop)
     return [("peak_mv", amplitude * 1e3), ("charge_fc", farad * fall * 1e15), ("ct_ff", farad * 1e15),
             ("tpeak_us", peaking * 1e6), ("ready_us", (raised - enabled) * 1e6)]
 

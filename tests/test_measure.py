@@ -15,6 +15,8 @@ import measure  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 STEP = 10e-9
+# Resistance of the test source, across which the decks write the drop
+SOURCE_OHMS = 50
 PULSE_WIDTH = 100e-9
 
 
@@ -300,7 +302,7 @@ def write_steps(folder, events, length, extra, slow_drop=0.0, name="wave.txt", s
                 source -= step_volts
             first = round(start / STEP) + 1
             if first <= index < first + 5:
-                drop = charge * 1e-15 / (5 * STEP) / measure.TEST_SIEMENS
+                drop = charge * 1e-15 / (5 * STEP) * SOURCE_OHMS
         if 1e-6 <= t < 3e-6:
             drop += slow_drop
         columns = [output, source, drop] + [signal(t) for signal in extra]
