@@ -573,10 +573,9 @@ def wake_results(folder):
     return results, final_baseline, final_gain, enabled, raised
 
 
-def wake(folder):
+def wake_figures(results, final_baseline, final_gain, enabled, raised):
     """Enable to a settled channel, how that compares with ready, and how far
     baseline and gain still lie from their final values after ready."""
-    results, final_baseline, final_gain, enabled, raised = wake_results(folder)
     settled = settling(results, final_baseline, final_gain, limit_mv=10, limit_pct=2)
     after = [(baseline, gain) for start, baseline, gain in results if start >= raised]
     if not after or any(baseline is None for baseline, _ in after):
@@ -591,14 +590,19 @@ def wake(folder):
             ("drift_pct", drift_pct)]
 
 
+def wake(folder):
+    """The wake's figures from its run folder."""
+    return wake_figures(*wake_results(folder))
+
+
 def wake_tail(folder):
     """The wake's figures, and how far its last two test charges lie from the
     static reference, signed, for the record of the whole wake."""
-    results, final_baseline, final_gain, _, _ = wake_results(folder)
+    results, final_baseline, final_gain, enabled, raised = wake_results(folder)
     tail = results[-2:]
     if len(tail) < 2 or any(baseline is None for _, baseline, _ in tail):
         raise MeasureError("the last two test charges must make pulses")
-    figures = wake(folder)
+    figures = wake_figures(results, final_baseline, final_gain, enabled, raised)
     for label, (_, baseline, gain) in zip(("before_last", "last"), tail):
         figures.append((f"{label}_baseline_mv", (baseline - final_baseline) * 1e3))
         figures.append((f"{label}_gain_pct", (gain / final_gain - 1) * 100))
