@@ -18,9 +18,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-# Band of the rejection and its least density
-BAND_LOW_HZ = 1e3
-BAND_HIGH_HZ = 10e6
+# Band of the rejection, shared with the rail bench, and its least density
+BAND_LOW_HZ, BAND_HIGH_HZ = measure.REJECTION_BAND
 POINTS_PER_DECADE = 20
 # Design dip, which the deck's ripple must match within DIP_TOLERANCE
 DIP_VOLTS = 10e-3
